@@ -1,0 +1,32 @@
+# ============================================================================
+# Makefile  Build, test and sign off the bilclamp channel
+# ============================================================================
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check test signoff demo clean
+
+all: sequencer
+
+include mk/sequencer.mk
+
+# ---------------------------------------------------------------- tests and sign-off
+check: test signoff
+
+test:
+	python3 -m pytest -q tests
+
+signoff: sequencer
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+# ---------------------------------------------------------------- demonstration
+demo: sequencer
+	signoff sim signoff/bilclamp.toml chain --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* ============================================================================
+* chain_bench.spice  Supplies, clock and ADC of whole-channel benches
+* ============================================================================
+* Rising clock edges fall on whole microseconds. rst_n rises at 2.25 us, so
+* the synchroniser releases at 4 us and frame 0 starts at 5 us.
+
+.param tedge=2n trelease=2.25u
+
+* ---------------------------------------------------------------- supplies and references
+vdda   vdda    0 {vdd}
+vddd   vddd    0 {vdd}
+vssa   vssa    0 0
+vssd   vssd    0 0
+vadc   vadc    0 {vdd}
+vcmds  vcmdsrc 0 {vcmd}
+rcmd   vcmdsrc vcmd 100
+iref   vdda    ibias 10u
+
+* ---------------------------------------------------------------- clock and digital inputs
+vclk   clksrc  0 pulse(0 {vdd} 1u {tedge} {tedge} {0.5u-tedge} 1u)
+rclk   clksrc  clk 1k
+vrst   rstsrc  0 pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})
+rrst   rstsrc  rst_n 1k
+rcfsel cf_sel  vssd 1k
+rgain1 gain1   vssd 1k
+rgain0 gain0   vssd 1k
+rtest  test    vssd 1k
+
+* ---------------------------------------------------------------- ADC, one sampler for each strobe
+xadci  out samp_i hold_i vadc vssa adc_sampler
+xadcf  out samp_f hold_f vadc vssa adc_sampler

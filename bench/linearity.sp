@@ -1,0 +1,45 @@
+* bilclamp linearity bench
+* ============================================================================
+* linearity.sp  CDS current at seven levels from -300 to +300 pA
+* ============================================================================
+* Frame 0 settles at -300 pA and frames 1 to 7 step from -300 to +300 pA.
+* Each frame's strobed samples are written as a record for the best-fit
+* line of the post script. C_F 100 fF, G = 1.
+.param vcmd=0.3
+.include ../ip/channel.spice
+.include lib/analog_bench.spice
+.include lib/electrode.spice
+.include lib/adc_sampler.spice
+
+* ---------------------------------------------------------------- device under test
+xdut  vdda vssa in vcmd ibias vcmd out sin s1 s2 s3 vssa vssa rst_post vssa vssa
++     bilclamp_analog
+
+* ---------------------------------------------------------------- electrode and levels
+* levels change at the frame starts, while Sin is open
+vbath bath 0 0.5
+xel   in bath electrode
+iin   bath in pwl(0 -300p
++     {t0+100u} -300p {t0+100u+tedge} -200p
++     {t0+150u} -200p {t0+150u+tedge} -100p
++     {t0+200u} -100p {t0+200u+tedge} 0
++     {t0+250u} 0     {t0+250u+tedge} 100p
++     {t0+300u} 100p  {t0+300u+tedge} 200p
++     {t0+350u} 200p  {t0+350u+tedge} 300p)
+
+* ---------------------------------------------------------------- records
+* record <frame> <input A> <t_i s> <V_i V> <t_f s> <V_f V>
+.save v(samp_i) v(samp_f) v(hold_i) v(hold_f)
+.control
+tran 5n 401u
+foreach frame 1 2 3 4 5 6 7
+  let strobe = $frame + 1
+  meas tran ti when v(samp_i)=0.2 fall=$&strobe
+  meas tran vi find v(hold_i) when v(samp_i)=0.2 fall=$&strobe
+  meas tran tf when v(samp_f)=0.2 fall=$&strobe
+  meas tran vf find v(hold_f) when v(samp_f)=0.2 fall=$&strobe
+  let level = ($frame - 4)*100p
+  echo "record $frame $&level $&ti $&vi $&tf $&vf"
+end
+.endc
+.end

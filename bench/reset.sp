@@ -1,0 +1,41 @@
+* bilclamp reset bench
+* ============================================================================
+* reset.sp  Integrator reset error after a full-scale frame
+* ============================================================================
+.param vcmd=0.3
+.include lib/integ_bench.spice
+.include lib/electrode.spice
+
+* ---------------------------------------------------------------- device under test
+xdut  in vint vcmd vcmd sin s1 s2 s3 cf vssa ib1 vdda vssa integ_core
+
+* ---------------------------------------------------------------- electrode at full scale
+* frames 0 and 1 at 100 fF with +/-300 pA, frames 2 and 3 at 1 pF with +/-3 nA
+vbath bath 0 0.5
+xel   in bath electrode
+iin   bath in pwl(0 300p {t0+50u} 300p {t0+50u+tedge} -300p
++                 {t0+100u} -300p {t0+100u+tedge} 3n
++                 {t0+150u} 3n {t0+150u+tedge} -3n)
+vcf   cfsrc 0 pwl(0 0 {t0+100u} 0 {t0+100u+tedge} {vdd})
+rcf   cfsrc cf 1k
+
+* ---------------------------------------------------------------- measurement
+* each reset is read 5 ns before S1 opens, 2 us after it closed
+.meas tran vint1 find v(vint) at={t0+52u-5n}
+.meas tran vcm1  find v(vcmd) at={t0+52u-5n}
+.meas tran vint2 find v(vint) at={t0+102u-5n}
+.meas tran vcm2  find v(vcmd) at={t0+102u-5n}
+.meas tran vint3 find v(vint) at={t0+152u-5n}
+.meas tran vcm3  find v(vcmd) at={t0+152u-5n}
+.meas tran vint4 find v(vint) at={t0+202u-5n}
+.meas tran vcm4  find v(vcmd) at={t0+202u-5n}
+.meas tran vm_min_v min v(xdut.xnet.xtsw.m) from={t0} to={t0+202u}
+
+.tran 5n {t0+202u}
+.save v(vint) v(vcmd) v(xdut.xnet.xtsw.m)
+
+.meas tran err_mv param='1000*abs(vint1 - vcm1)'
+.meas tran err_mv param='1000*abs(vint2 - vcm2)'
+.meas tran err_mv param='1000*abs(vint3 - vcm3)'
+.meas tran err_mv param='1000*abs(vint4 - vcm4)'
+.end

@@ -1,0 +1,29 @@
+* ============================================================================
+* integ_net.spice  Integrator feedback, reset and input switch network
+* ============================================================================
+.include tswitch.spice
+.include cfbank.spice
+
+.subckt integ_net in x vint vcmd tramp sin s1 s2 s3 cf tst vdda vssa
+
+* ---------------------------------------------------------------- reset and feedback
+xtsw vint x    vcmd s1 s2 s3 vdda vssa tswitch
+xcfb x    vint vcmd tramp cf tst vdda vssa cfbank
+
+* ---------------------------------------------------------------- input switch Sin
+xisp sinb sin  vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xisn sinb sin  vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1 kOhm at ss_cold, vcmd 0.7 V, to keep the charge it moves small
+xsin in   sin  x    vcmd sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+* half-size dummy on x
+xsid x    sinb x    vcmd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ---------------------------------------------------------------- isolated p-well of x
+* Sin and S2 share one p-well pocket over deep n-well, biased at vcmd. Its
+* junction to the deep n-well leaks into vcmd, never into x, and is left out
+* here because the kit's parasitic pw2dn diode stops ngspice transients with
+* vcmd at 0.7 V.
+
+* ---------------------------------------------------------------- wire load estimates
+cwx  x    vssa 10f
+.ends integ_net

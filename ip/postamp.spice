@@ -1,0 +1,10 @@
+* ============================================================================
+* postamp.spice  Switched-capacitor inverting post amplifier, G = 1, 5, 10
+* ============================================================================
+.include ota_miller.spice
+.include post_net.spice
+
+.subckt postamp vint vpost vmid rst ga gb ib vdda vssa
+xota vmid x2   vpost ib vdda vssa ota_miller
+xnet vint x2   vpost vmid rst ga gb vdda vssa post_net
+.ends postamp

@@ -1,0 +1,19 @@
+# ============================================================================
+# sequencer.mk  Sequencer gate netlist and its SPICE subcircuit
+# ============================================================================
+
+SEQUENCER_DIR     := build/sequencer
+SEQUENCER_GATES   := $(SEQUENCER_DIR)/sequencer_syn.v
+SEQUENCER_SPICE   := $(SEQUENCER_DIR)/sequencer.spice
+SEQUENCER_SOURCES := rtl/sequencer.sv scripts/synth_sequencer.tcl
+SEQUENCER_PDK     ?= $(or $(PDK_ROOT),/opt/pdk)
+
+.PHONY: sequencer
+sequencer: $(SEQUENCER_SPICE)
+
+$(SEQUENCER_GATES): $(SEQUENCER_SOURCES)
+	@mkdir -p $(SEQUENCER_DIR)
+	PDK_ROOT=$(SEQUENCER_PDK) TMPDIR=/tmp yosys -q -l $(SEQUENCER_DIR)/synth.log -c scripts/synth_sequencer.tcl
+
+$(SEQUENCER_SPICE): $(SEQUENCER_GATES) scripts/netlist_spice.py
+	PDK_ROOT=$(SEQUENCER_PDK) python3 scripts/netlist_spice.py $< $@
