@@ -26,10 +26,11 @@ xcref cref vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 vcref cref 0 pwl(0 0 1u 1)
 
 * ---------------------------------------------------------------- measurement
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(xdut.s1) i(vcref) v(out)
+.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(xdut.s1) i(vcref) v(out) v(xdut.xana.vint) v(vcmd)
 .control
 tran 50n 156u
 meas tran cunit find i(vcref) at=0.5u
+meas tran vref find v(vcmd) at=60u
 meas tran tframe0 when v(xdut.s1)=0.5 rise=1
 meas tran tframe2 when v(xdut.s1)=0.5 rise=3
 meas tran tfirst  when v(samp_i)=0.5 rise=1
@@ -53,11 +54,14 @@ let gain = 1
 let i1 = cf*(vf1 - vi1)/(gain*(tf1 - ti1))
 let i2 = cf*(vf2 - vi2)/(gain*(tf2 - ti2))
 let err = 100*((i2 - i1)/200p - 1)
-let standing = (0.5 - v(vcmd)[0])/10g
+let standing = (0.5 - vref)/10g
 let ioffset = 1e12*(i1 - standing)
 let frames = floor((tfirst - tframe0)/50u)
 echo "err_pct = $&err"
 echo "ioffset_pa = $&ioffset"
 echo "frames_to_valid = $&frames"
+
+* waveforms for the datasheet plot
+wrdata chain_wave.txt v(out) v(xdut.xana.vint) v(samp_i) v(samp_f)
 .endc
 .end

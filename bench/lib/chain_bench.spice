@@ -17,8 +17,13 @@ rcmd   vcmdsrc vcmd 100
 iref   vdda    ibias 10u
 
 * ---------------------------------------------------------------- clock and digital inputs
-vclk   clksrc  0 pulse(0 {vdd} 1u {tedge} {tedge} {0.5u-tedge} 1u)
-rclk   clksrc  clk 1k
+* The clock comes from a buffer with 0.2 ns edges through 100 Ohm. The kit's
+* flip-flops are characterised up to 1.5 ns of clock slew, and with 2 ns
+* through 1 kOhm ngspice resolved their latches wrongly and the counter
+* skipped counts.
+.param tclk=0.2n
+vclk   clksrc  0 pulse(0 {vdd} 1u {tclk} {tclk} {0.5u-tclk} 1u)
+rclk   clksrc  clk 100
 vrst   rstsrc  0 pwl(0 0 {trelease} 0 {trelease+tedge} {vdd})
 rrst   rstsrc  rst_n 1k
 rcfsel cf_sel  vssd 1k

@@ -1,0 +1,129 @@
+==============================
+bilclamp design notes
+==============================
+
+Each entry is a failure met while the first cut of the channel was built,
+with its cause and the fix now in the design. Figures are from the schematic.
+
+1  Integrator OTA
+=================
+
+1.1  Input-referred noise of the first cut
+  The first OTA cut had e_w of 10.2 nV/rtHz. An undegenerated lvt NMOS mirror
+  added about 1.8 times the noise of the input pair and most of its 1/f noise.
+  Source resistors of about 1.6 kOhm (0.13 V drop) on the mirror brought e_w
+  under 6 nV/rtHz at tt.
+
+1.2  Input pair in triode at 0.3 V input
+  With the pair's bulk on its source, the pair sat in triode above the mirror
+  at vcmd = 0.3 V. The bulk was moved to vdda, so the body effect lifts the
+  tail node.
+
+1.3  DC gain of the simple two-stage OTA
+  The two-stage cell reached only 75 to 80 dB at mid output and 57 to 65 dB
+  with the output at 0.13 V. The pair's output conductance at L = 1.5 um set
+  the first stage near 37 dB, and the NMOS second stage had only about 5 U_T
+  of drain voltage at 0.13 V. Because the integrator's gain error is 511/A0,
+  this meant 7% of gain error and a gain that moves with vint. The first
+  stage became a folded cascode with a PMOS common-source second stage, which
+  gives 89 dB or more at every corner over 0.13 to 0.9 V.
+
+1.4  Folded-cascode sizing
+  The top PMOS mirror at 20/4 was in triode (V_dsat 0.39 V against 0.30 V),
+  and at 200/4 its gate capacitance put a pole near 4 MHz that held GBW at
+  16 MHz. It is now 60/1.2. The NMOS sinks at 95/2 were in moderate inversion
+  with 0.16 V across them, so they are 300/3 with the fold node at 0.55 V. A
+  second stage at L = 0.5 um pushed the output-side cascode into triode at
+  ff_hot, so L is 1 um.
+
+1.5  Phase margin and GBW spread of the folded cascode
+  The PMOS second stage gives about 1 mS at 80 uA, so the margin leans on the
+  nulling-resistor zero, and GBW follows the resistor corner (15 MHz at
+  ff_hot, 31 MHz at ss_cold). The margins of every loop of the channel are
+  met, but the integrating loop is slower than planned at ff_hot (see 3.2).
+
+2  Switches and leakage
+=======================
+
+2.1  Pedestal of S2 with a half-size dummy
+  With S2 at 6 um and a half-size dummy, S2 put 48 mV of pedestal on vint at
+  C_F = 100 fF. M floats for the 5 ns gap while S2 opens, so nearly all of
+  the channel charge goes to X, not half. S2 is now 4 um with a full-size
+  dummy, which leaves 7 mV at tt and 24 mV at ff_hot, vcmd 0.3 V.
+
+2.2  Junction leakage at the summing node
+  The NMOS junctions at X and at the pad leaked 2.4 pA at ff_hot, 70 C,
+  against a row of 2 pA, because every junction was reverse biased by vcmd to
+  the substrate. Sin, S2 and their dummies now sit in an isolated p-well over
+  deep n-well with the well at vcmd, so their junctions see only the clamp
+  offset. The leakage figure fell to 0.001 pA.
+
+2.3  Deep n-well diode model
+  The kit's parasitic pw2dn diode, placed to model the p-well pocket, stopped
+  every transient at vcmd = 0.7 V with a time step too small at t = 10 ps.
+  The diode only leaks into vcmd, so it is left out of the schematic.
+
+3  Post amplifier, follower and benches
+=======================================
+
+3.1  Post-amplifier pedestal and gain
+  A bare reset NMOS left 4.5 to 9.5 mV at vpost, and a half-size dummy driven
+  by the local complement brings it to 0.24 to 0.51 mV. The switch is
+  0.84 um because the nfet has no model at the 0.21 um a dummy of a 0.42 um
+  switch would need. The post-amplifier gain error read -0.4 to -0.8% with the
+  early OTA drafts (61 to 72 dB). The folded-cascode OTA clears it.
+
+3.2  Memory between frames
+  The linearity bench steps the input by 100 pA at each frame start, and the
+  first frame, which has no step, reads 4% of a step apart from the others.
+  The integrating loop settles with tau_L of about 5 us at tt (GBW 21 MHz),
+  so part of the charge of a current step is still on the electrode at V_i.
+  The error is a memory of the previous frame's current and costs about 0.7%
+  of full scale in the linearity figure at tt. A faster OTA1 shortens it.
+
+3.3  Follower gain
+  A lvt follower of 20/0.5 gave 0.956, and a regular pfet needed 1.18 V of
+  V_sg. A wide lvt device at L = 2 um and a current source near weak
+  inversion give 0.99 or more over the range.
+
+3.4  Sampler charge
+  The ADC sampler at 8/16 um read the gain 0.7% high because the charge it
+  releases grows with the held level. At 2/4 um it reads 0.1 to 0.2% high and
+  still tracks in about 60 ns.
+
+3.5  Default gmin in the benches
+  ngspice's default gmin of 1 pS on the junctions at X and x2 injects pA, which
+  reads as leakage and as gain error. Every bench that integrates a small
+  current sets gmin to 1e-15 S.
+
+3.6  Sequencer flip-flops and the clock edge
+  With the clock fed through 1 kOhm with 2 ns edges, the sequencer as
+  transistors counted wrongly (29 to 31 at 35 us, frames of 49 to 88 cycles,
+  stray rst_post pulses). The counter's flip-flops changed state while clk
+  was still at 0.3 V, because ngspice took only three steps across the slow
+  edge and resolved the latches wrongly. Gear integration, trtol = 1, reltol
+  down to 1e-4 and a clock buffer on clk did not cure it, and reltol = 1e-5
+  did, at about 20 CPU minutes for two frames. The kit's flip-flops are
+  characterised up to 1.5 ns of clock slew, so the whole-channel benches now
+  drive clk from a buffer model with 0.2 ns edges through 100 Ohm. With that
+  clock the sequencer keeps its 50-cycle frames at a 50 ns print step, and
+  the chain bench checks the start of frame 2 against its stimulus. The
+  switch controls of the block benches keep 1 kOhm and 2 ns edges.
+
+3.7  Non-overlap gap at ff_hot
+  Eight dlygate4sd3 cells gave only 2.24 ns of S1/S3 gap at ff_hot, because
+  the kit's SPICE cells carry no wiring parasitics and run faster than the
+  timing library says. The chain has 12 cells, which gives 3.3 ns at ff_hot
+  and 4.6 ns at tt.
+
+3.8  Low-power cell picked by synthesis
+  Yosys mapped the s2 OR gate to lpflow_inputiso1p. The lpflow and probe
+  cells are excluded in abc and dfflibmap.
+
+3.9  Loop gain above the crossover
+  At ff_hot the Tian probe shows the reset-phase loop gains of both
+  integrator and post amplifier falling through unity near 15 MHz and rising
+  above unity again between 60 and 250 MHz, with the phase between -290 and
+  -400 degrees, so the Nyquist curve does not enclose -1. The bench reads the
+  margin at the first unity crossing. The reset transients settle without
+  ringing at every corner.

@@ -1,0 +1,145 @@
+==============================
+bilclamp design review
+==============================
+
+1  Findings
+===========
+
+The plan was reviewed before design by reviewers who had no part in it and
+were given only the requirements and the plan. The table below keeps each
+finding with its failing case, the fix that the design carries and the test or
+run that covers it. Results are from the schematic, by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in this design
+     - Covered by
+     - Result
+   * - R1
+     - Two-sample CDS folds wideband OTA1 noise into every frame, which a
+       .noise figure cannot see (e_w 12 nV/rtHz, GBW 40 MHz gives about
+       5 pA in band).
+     - serious
+     - Sin removes the reset-phase Miller capacitor, so OTA1 keeps one
+       compensation, e_w under 6 nV/rtHz at tt and a loop time constant of
+       about 5 us.
+     - noise bench prints irn_sampled_pa beside irn_pa at every corner
+     - @R1@
+   * - R2
+     - The reset pedestal is still settling at the post-amplifier release and
+       at V_i (30 mV at vint, 7 pA with no input).
+     - serious
+     - rst_post ends at 8 us and V_i is taken at 10 us (dt = 39 us). S2 has a
+       full-size dummy, which leaves 7 to 24 mV at vint.
+     - chain bench prints ioffset_pa
+     - @R2@
+   * - R3
+     - The reset switch cannot meet 400 Ohm and 3 fC together.
+     - serious
+     - The reset loop drives only X through S1 and S2, and S2 and Sin are
+       sized for resistance at ss_cold and charge at ff_hot, with dummies.
+     - reset bench at both vcmd and every corner, chain bench ioffset_pa
+     - @R3@
+   * - R4
+     - Node M floats below vssa during a half-period non-overlap.
+     - serious
+     - s1 and s3 are separated by a feed-forward chain of kit delay cells.
+     - reset bench prints vm_min_v; the sequencer bench assertion that S1
+       and S3 never overlap is not built yet
+     - @R4@
+   * - R5
+     - The noise and loop benches have no valid operating point with the
+       electrode returned to vssa, and the default gmin reads as leakage.
+     - serious
+     - The electrode returns to vcmd, a noiseless 10 GOhm path closes each DC
+       loop, gmin is 1e-15 S, and the noise deck fails unless vint lies
+       within 20 mV of vcmd.
+     - noise and loops benches
+     - @R5@
+   * - R6
+     - Post-amplifier swing and full scale at G = 5 and 10 do not fit.
+     - serious
+     - vmid = 0.275 vdda, full scale of 300, 110 and 55 pA at G = 1, 5, 10.
+     - full-scale sweep at G = 5 and 10 at ss_cold
+     - not run yet
+   * - R7
+     - The first reset after rst_n has no defined state.
+     - moderate
+     - rst_n holds the restore state (Sin, S2, S3 closed, S1 open, strobes
+       low).
+     - chain bench from rst_n; the sequencer's reset bench is not built yet
+     - @R7@
+   * - R8
+     - The readings include the electrode's standing current (7% of a 1 nA
+       test ramp at vcmd 0.7 V).
+     - moderate
+     - Every reading is a stimulus frame less a frame without stimulus, and
+       the tester ramp is 1 V in 50 us (2 nA).
+     - testcap and chain benches
+     - @R8@
+   * - R9
+     - CI time was not shown.
+     - moderate
+     - Benches are sized by frames, the chain runs 3 frames after rst_n, and
+       the seconds of each bench are kept in the bench-time table.
+     - bench-time table and the CI log
+     - @R9@
+   * - R10
+     - An arithmetic slip in the first plan.
+     - minor
+     - The passage was rewritten.
+     - none needed
+     - closed
+   * - R11
+     - Nothing drives the pad back to vcmd after power-up (44 frames).
+     - serious
+     - Restore state while rst_n is low, with Sin, S2 and S3 closed.
+     - chain bench prints frames_to_valid
+     - @R11@
+   * - R12
+     - The swing table left out the standing current and the pedestal.
+     - serious
+     - The electrode returns to a bath at 0.5 V, and OTA1 keeps 85 dB over
+       0.13 to 0.9 V.
+     - linearity bench at both vcmd
+     - @R12@
+   * - R13
+     - The pedestal budget contradicted its residue target, and a half-size
+       dummy sized in a block bench is wrong with the sequencer's edges.
+     - moderate
+     - The S2 dummy is full size, from the split simulated with 2 ns edges
+       through 1 kOhm. The split with the sequencer's own edges is read by the
+       chain bench.
+     - chain bench ioffset_pa
+     - @R13@
+   * - R14
+     - The sampled noise missed the charge that Sin samples, and e_w rises at
+       ff_hot.
+     - moderate
+     - e_w must hold 6 nV/rtHz at 70 C, and the sampled figure is printed at
+       every corner.
+     - noise bench at every corner
+     - @R14@
+   * - S1
+     - After restore, an OTA1 offset of -4.5 mV leaves 212 fC on the pad that
+       100 fF cannot absorb in one frame, so several frames read near zero.
+     - serious
+     - The sequencer forces C_F to 1 pF through the first frame after rst_n
+       and gives no strobes in it.
+     - chain bench frames_to_valid; a run with OTA1 offset added is not
+       made yet
+     - @S1@
+   * - S2
+     - The offset bench can pass a channel whose offset is beyond 8 mV,
+       because a railed integrator compresses large offsets.
+     - serious
+     - Each sample starts from the operating point with Sin, S1 and S2 closed,
+       and a sample whose vint is outside 0.1 to 1.0 V when the pad is read
+       fails the run.
+     - offset bench, 40 samples at ss_cold
+     - @S2@

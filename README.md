@@ -1,0 +1,81 @@
+# bilclamp
+
+bilclamp is a voltage-clamp current-readout channel for nanopore and
+lipid-bilayer sensing arrays on SKY130. It holds the electrode at a command
+voltage of 0.3 to 0.7 V and reads its current with a capacitive-feedback
+integrator that is reset every 50 us frame, with correlated double sampling
+(CDS) by an off-chip ADC. A switched-capacitor post amplifier adds a gain of
+1, 5 or 10, an RC low-pass limits the bandwidth, and a PMOS source follower
+drives the 2 pF ADC sampling capacitor. A SystemVerilog sequencer derives
+every switch phase and both CDS strobes from a 1 MHz clock. Each frame gives
+
+    I = C_F (V_f - V_i) / (G dt),   dt = 39 us
+
+with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
+
+```
+           Sin       X                C_F bank (100 fF or 1 pF)    C1 (G units)   C2
+ in ------/ /-----+---------+------+-----||-----+            +--||--+---||----+
+ (10 GOhm ||      |         |      |  S2    S1  |            |      |   rst   |
+  47 pF)   Ctest ===  dummy |      +-/ /--M--/ /+            |      +---/ /---+
+           tramp--+         |           S3|     |   vint     |   -  |         |  vpost        vlpf
+                            +-------[- OTA1 ]---+------------+--[ OTA2 ]------+--R--+--[PMOS SF]-- out
+                       vcmd --------[+      ]              vmid-[+    ]             C     (2 pF ADC)
+ clk, rst_n, cf_sel, gain, test --> [ sequencer ] --> sin s1 s2 s3 rst_post tst_en samp_i samp_f cf ga gb
+ ibias -------------------------> [ bias ] --> OTA and follower bias, vmid
+```
+
+## Results
+
+The table gives the specification's rows as the last whole sign-off run
+printed them (`signoff run signoff/bilclamp.toml`, run of @RUNDATE@ on this
+commit's sources). Every figure is from the schematic, simulated as
+transistors with junction areas and estimated wire loads, at the worst of
+the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and
+ff_hot (1.98 V, 70 C, res and cap low). No block is drawn yet, so no figure
+comes from an extracted layout.
+
+@RESULTS@
+
+The open items, with their reasons, are listed in `signoff/pending`, which CI
+prints. The datasheet is `doc/datasheet.rst`.
+
+## Set-up and use
+
+The project needs these tools, which CI checks for and does not install:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
+| ngspice 45 | every bench |
+| Yosys with read_slang | sequencer synthesis |
+| SKY130A under PDK_ROOT | device models and standard cells |
+| Python 3 with numpy and pytest | measurement scripts and their tests |
+
+Two commands do all the set-up on a fresh machine.
+
+| Command | Does |
+|---|---|
+| `make demo` | builds the sequencer netlist and runs the whole-channel bench (chain) at the typical corner, which prints the +200 pA readback error, the zero-input current and the frames to the first valid reading |
+| `make check` | the test command: builds the sequencer netlist, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` installs the Python packages of `requirements.txt` (and `make` or
+`patch` from Debian where they are missing) and calls `make check`. A verdict
+of SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`. It is not a sign-off.
+
+While designing, one bench at one corner runs with
+`signoff sim signoff/bilclamp.toml BENCH --corner tt`.
+
+## Project layout
+
+| Folder | Holds |
+|---|---|
+| ip/ | one SPICE subcircuit a file; `channel.spice` is the top, `bilclamp_channel` |
+| rtl/ | the sequencer |
+| bench/ | one ngspice deck a bench; `bench/lib/` holds the electrode, the ADC sampler and shared stimulus |
+| meas/ | CDS and linearity measurement code used by the bench scripts |
+| scripts/, mk/ | sequencer synthesis and its SPICE writer |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | datasheet, design review, design notes, bench times, plots |
