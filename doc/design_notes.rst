@@ -42,6 +42,14 @@ with its cause and the fix now in the design. Figures are from the schematic.
   ff_hot, 31 MHz at ss_cold). The margins of every loop of the channel are
   met, but the integrating loop is slower than planned at ff_hot (see 3.2).
 
+1.6  Linearity at ff_hot
+  With Cc at 12 pF, GBW was 15 MHz at ff_hot, the integrating loop settled
+  with tau_L of about 7 us, and the linearity row read 1.03% at vcmd 0.7 V
+  (memory between frames, 3.2). Cc is now 9.3 pF, which gives 17 to 18 MHz
+  at ff_hot and 0.56% there. The smallest loop margin is then 58 degrees
+  (post-amplifier reset at ff_hot). With 5.5 pF on its output, the margin
+  that the block target names, the OTA alone keeps 43 degrees at ff_hot.
+
 2  Switches and leakage
 =======================
 
@@ -96,7 +104,7 @@ with its cause and the fix now in the design. Figures are from the schematic.
   reads as leakage and as gain error. Every bench that integrates a small
   current sets gmin to 1e-15 S.
 
-3.6  Sequencer flip-flops and the clock edge
+3.6  Sequencer flip-flops in ngspice
   With the clock fed through 1 kOhm with 2 ns edges, the sequencer as
   transistors counted wrongly (29 to 31 at 35 us, frames of 49 to 88 cycles,
   stray rst_post pulses). The counter's flip-flops changed state while clk
@@ -104,11 +112,15 @@ with its cause and the fix now in the design. Figures are from the schematic.
   edge and resolved the latches wrongly. Gear integration, trtol = 1, reltol
   down to 1e-4 and a clock buffer on clk did not cure it, and reltol = 1e-5
   did, at about 20 CPU minutes for two frames. The kit's flip-flops are
-  characterised up to 1.5 ns of clock slew, so the whole-channel benches now
-  drive clk from a buffer model with 0.2 ns edges through 100 Ohm. With that
-  clock the sequencer keeps its 50-cycle frames at a 50 ns print step, and
-  the chain bench checks the start of frame 2 against its stimulus. The
-  switch controls of the block benches keep 1 kOhm and 2 ns edges.
+  characterised up to 1.5 ns of clock slew, so the whole-channel benches
+  drive clk from a buffer model with 0.2 ns edges through 100 Ohm. That
+  cured tt and ff_hot, but at ss_cold frame 2 still started at 74 us. The
+  kit's cell netlists give their transistors no junction areas, so the latch
+  nodes carry almost no capacitance. With cshunt = 1 fF on every node, a stand
+  in for that junction and wire capacitance, the sequencer keeps 50-cycle
+  frames at every corner at a 50 ns print step. The chain bench checks the
+  start of frame 2 against its stimulus, so a wrong sequence fails the run.
+  The switch controls of the block benches keep 1 kOhm and 2 ns edges.
 
 3.7  Non-overlap gap at ff_hot
   Eight dlygate4sd3 cells gave only 2.24 ns of S1/S3 gap at ff_hot, because

@@ -6,6 +6,12 @@
 
 .param tedge=2n trelease=2.25u
 
+* The kit's standard-cell netlists give their transistors no junction areas,
+* so the latch nodes inside the flip-flops carry almost no capacitance and
+* ngspice can resolve a latch wrongly. 1 fF from every node to ground stands
+* in for the junction and wire capacitance that a layout adds.
+.option cshunt=1e-15
+
 * ---------------------------------------------------------------- supplies and references
 vdda   vdda    0 {vdd}
 vddd   vddd    0 {vdd}
