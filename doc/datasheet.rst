@@ -138,9 +138,56 @@ vint, and it gives no strobes. Frame 1 is the first valid frame.
 =========
 
 Each block is one SPICE subcircuit in ``ip/``. The table lists the main
-figures of each block from its own characterisation deck.
+figures of each block. The figures are from the schematic, ranges over the three corners. Those of
+ota_miller, postamp and sfbuf come from ``signoff sim signoff/bilclamp.toml
+ota`` and ``post`` at each corner on 2026-12-20. The pedestal comes from the
+offset bench. Those of lpf, bias and the sequencer gap come from single
+plain ngspice runs at each corner made while the blocks were designed, whose
+decks are not kept in the project.
 
-@BLOCKS@
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Block
+     - Contents
+     - Figures (tt, ss_cold, ff_hot)
+   * - ota_miller
+     - PMOS lvt input pair folded into degenerated NMOS sinks, cascoded PMOS
+       mirror, PMOS common-source second stage, Miller Cc of 9.3 pF with a
+       2 kOhm nulling resistor, about 287 uA
+     - A0 89 to 107 dB over 0.13 to 0.9 V out, GBW 17.4 to 32 MHz,
+       follower margin with 5.5 pF 43 to 56 degrees, e_w 5.1 to 6.4 nV/rtHz,
+       1/f corner 8.5 to 11.5 kHz, systematic offset under 0.02 mV,
+       input capacitance 2.3 to 2.9 pF
+   * - tswitch
+     - S1 transmission gate 8/0.15, S2 NMOS 4/0.15 with a full-size dummy,
+       S3 NMOS 1/0.15, S2 in the isolated p-well of X at vcmd
+     - pedestal 7 mV at vint (tt, vcmd 0.3 V), 24 mV at ff_hot
+   * - cfbank
+     - ten 100 fF MIM units (one fixed, nine switched on the vint side) and
+       the 100 fF C_test with its plate switch
+     - 1 pF to 100 fF ratio 10 by construction
+   * - integ_core
+     - OTA1, tswitch, cfbank and Sin (NMOS 3/0.15) with a half-size dummy
+     - see section 4
+   * - postamp
+     - OTA2, C1 bank of ten units, C2 of one unit, reset switch with dummy,
+       gain switches on the vint side
+     - gain error -0.09 to +0.004%, reset pedestal under 0.6 mV
+   * - lpf
+     - 150 kOhm res_high_po and 2 pF MIM
+     - time constant 0.24 to 0.37 us
+   * - sfbuf
+     - lvt PMOS follower 640/2 in its own n-well, 85 uA current source
+     - gain 0.991 to 0.993, out 0.65 to 1.39 V for vpost of vmid -/+ 0.28 V
+   * - bias
+     - NMOS diode for ibias, three 5 uA sinks, vmid divider of res_high_po
+     - sinks 4.89 to 5.02 uA, vmid 0.275 vdda, 26 uA in all
+   * - sequencer
+     - 76 sky130_fd_sc_hd cells (22 flip-flops, 12 delay cells)
+     - S1/S3 gap 3.3 ns at ff_hot to 4.6 ns at tt
+
 
 6  Verification
 ===============

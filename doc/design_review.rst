@@ -5,10 +5,13 @@ bilclamp design review
 1  Findings
 ===========
 
-The plan was reviewed before design by reviewers who had no part in it and
-were given only the requirements and the plan. The table below keeps each
-finding with its failing case, the fix that the design carries and the test or
-run that covers it. Results are from the schematic, by the run named.
+The channel architecture was reviewed before design by reviewers who had no
+part in it and were given only the specification and the architecture.
+Findings R1 to R14 come from that review and its reading of the revised
+architecture, and S1 and S2 from a later reading of both documents. The table
+keeps each finding with its failing case, the fix that the design carries and
+the test or run that covers it. Results are from the schematic, by the run
+named below the table.
 
 .. list-table::
    :header-rows: 1

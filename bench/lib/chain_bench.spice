@@ -7,10 +7,13 @@
 .param tedge=2n trelease=2.25u
 
 * The kit's standard-cell netlists give their transistors no junction areas,
-* so the latch nodes inside the flip-flops carry almost no capacitance and
-* ngspice can resolve a latch wrongly. 1 fF from every node to ground stands
-* in for the junction and wire capacitance that a layout adds.
-.option cshunt=1e-15
+* so the latch nodes inside the flip-flops carry almost no capacitance, and at
+* ngspice's default tolerances the counter skips and repeats counts. 1 fF from
+* every node to ground stands in for the junction and wire capacitance that a
+* layout adds, and reltol = 1e-5 is the tolerance at which the sequencer keeps
+* its 50-cycle frames at every corner. It also removes about 9 pA of numerical
+* error from the CDS current. A run then takes about 40 minutes.
+.option cshunt=1e-15 reltol=1e-5
 
 * ---------------------------------------------------------------- supplies and references
 vdda   vdda    0 {vdd}
