@@ -45,7 +45,7 @@ the number of runs given, in parallel over the machine's cores.
      - 6, and 6 more for the planted fault
      - 1 frame of the integrator at 70 C
    * - power
-     - 380
+     - 380 (default tolerances)
      - 1
      - the channel with its sequencer from rst_n, 106 us
    * - loops
@@ -53,9 +53,10 @@ the number of runs given, in parallel over the machine's cores.
      - 9
      - two AC sweeps of nine broken loops
    * - chain
-     - 580 to 650
+     - 580 to 650 (default tolerances), 2420 at reltol = 1e-5
      - 3
      - the channel with its sequencer from rst_n, 156 us
 
-The chain runs set the length of a sign-off run, which is about 12 minutes
-of wall-clock time for the simulations on 8 cores.
+The whole-channel benches now run at reltol = 1e-5, because the sequencer's
+flip-flops are resolved wrongly at default tolerances. A chain run then takes
+about 40 minutes, and it sets the length of a sign-off run.

@@ -106,36 +106,55 @@ with its cause and the fix now in the design. Figures are from the schematic.
 
 3.6  Sequencer flip-flops in ngspice
   With the clock fed through 1 kOhm with 2 ns edges, the sequencer as
-  transistors counted wrongly (29 to 31 at 35 us, frames of 49 to 88 cycles,
-  stray rst_post pulses). The counter's flip-flops changed state while clk
-  was still at 0.3 V, because ngspice took only three steps across the slow
-  edge and resolved the latches wrongly. Gear integration, trtol = 1, reltol
-  down to 1e-4 and a clock buffer on clk did not cure it, and reltol = 1e-5
-  did, at about 20 CPU minutes for two frames. The kit's flip-flops are
-  characterised up to 1.5 ns of clock slew, so the whole-channel benches
-  drive clk from a buffer model with 0.2 ns edges through 100 Ohm. That
-  cured tt and ff_hot, but at ss_cold frame 2 still started at 74 us. The
-  kit's cell netlists give their transistors no junction areas, so the latch
-  nodes carry almost no capacitance. With cshunt = 1 fF on every node, a stand
-  in for that junction and wire capacitance, the sequencer keeps 50-cycle
-  frames at every corner at a 50 ns print step. The chain bench checks the
-  start of frame 2 against its stimulus, so a wrong sequence fails the run.
-  The switch controls of the block benches keep 1 kOhm and 2 ns edges.
+  transistors counted wrongly (29 to 31 at 35 us, frames of 49 to 136
+  cycles, stray rst_post pulses). A counter flip-flop changed state while clk
+  was still at 0.3 V, with ngspice taking only three steps across the edge.
+  The kit's cell netlists give their transistors no junction areas, so the
+  latch nodes carry almost no capacitance. Each of these was tried on the
+  chain bench or the sequencer alone and failed at one corner or another:
+  Gear integration, trtol = 1, reltol of 1e-4, chgtol down to 1e-17, a clock
+  buffer on clk, a clock of 0.2 ns edges through 100 Ohm, and cshunt of 1 fF
+  on every node. Break points every 50 ps after each clock edge had not
+  finished a chain run after 30 minutes, so that run was stopped. Only
+  reltol = 1e-5 kept 50-cycle frames every time (the sequencer alone at all
+  three corners, the whole channel at tt). The whole-channel benches
+  therefore run at reltol = 1e-5 with cshunt = 1 fF and the 0.2 ns clock, and
+  a run takes about 40 minutes. The chain bench checks the start of frame 2
+  against its stimulus, so a wrong sequence fails the run. The switch
+  controls of the block benches keep 1 kOhm and 2 ns edges.
 
-3.7  Non-overlap gap at ff_hot
+3.7  Numerical error of the CDS current
+  At default tolerances the chain bench read the zero-input current as
+  -9.9 pA and the +200 pA step 2.2% low at tt. At reltol = 1e-5 the same
+  circuit reads -0.7 pA and 0.4% low, so about 9 pA of the default-tolerance
+  reading was numerical. The block benches (linearity, reset, testcap,
+  leakage, offset) still run at default tolerances, and their figures may
+  carry part of such an error.
+
+3.8  Non-overlap gap at ff_hot
   Eight dlygate4sd3 cells gave only 2.24 ns of S1/S3 gap at ff_hot, because
   the kit's SPICE cells carry no wiring parasitics and run faster than the
   timing library says. The chain has 12 cells, which gives 3.3 ns at ff_hot
   and 4.6 ns at tt.
 
-3.8  Low-power cell picked by synthesis
+3.9  Low-power cell picked by synthesis
   Yosys mapped the s2 OR gate to lpflow_inputiso1p. The lpflow and probe
   cells are excluded in abc and dfflibmap.
 
-3.9  Loop gain above the crossover
+3.10  Loop gain above the crossover
   At ff_hot the Tian probe shows the reset-phase loop gains of both
   integrator and post amplifier falling through unity near 15 MHz and rising
   above unity again between 60 and 250 MHz, with the phase between -290 and
   -400 degrees, so the Nyquist curve does not enclose -1. The bench reads the
   margin at the first unity crossing. The reset transients settle without
   ringing at every corner.
+
+3.11  One restore frame at 1 pF is not enough for -8 mV
+  A chain run at tt with -8 mV added to OTA1 (outside CI) kept vint at vssa
+  through frame 0 and every frame after it, and read the +200 pA step 52%
+  low. The pad leaves restore at vcmd, 8 mV above the OTA1 balance, and
+  47 pF times 8 mV is 376 fC, while vint can fall only about 0.3 V from
+  vcmd = 0.3 V, which is 300 fC at 1 pF. Offsets within about 6 mV, 7 sigma
+  of the measured 0.8 mV, are absorbed in frame 0. A second frame at 1 pF,
+  as the second reading of the architecture suggested, is still to be added
+  to the sequencer.
