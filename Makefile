@@ -4,7 +4,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff demo clean
+.PHONY: all check test signoff demo plots clean
 
 all: sequencer
 
@@ -27,6 +27,10 @@ signoff: sequencer
 # ---------------------------------------------------------------- demonstration
 demo: sequencer
 	signoff sim signoff/bilclamp.toml chain --corner tt
+
+# datasheet plots from the last sign-off run; needs matplotlib
+plots:
+	python3 scripts/plots.py
 
 clean:
 	rm -rf build

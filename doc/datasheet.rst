@@ -127,12 +127,137 @@ the pad and X directly. After rst_n rises, a two-stage synchroniser releases
 the sequencer, Sin and S3 open on the next falling clock edge, and S1 closes
 at the start of frame 0. Frame 0 runs with C_F forced to 1 pF, so the charge
 that the OTA1 offset leaves on the 47 pF pad is absorbed without railing
-vint, and it gives no strobes. Frame 1 is the first valid frame.
+vint, and it gives no strobes. Frame 1 is the first valid frame. One frame
+at 1 pF absorbs about 300 fC at vcmd 0.3 V, which is 6 mV of OTA1 offset on
+the pad. The offset sigma is 0.8 mV, but an offset of -8 mV rails vint
+through frame 0 and spoils the following frames (see section 7).
 
 4  Electrical characteristics
 =============================
 
-@CHARACTERISTICS@
+.. _characteristics:
+
+The table gives every row of the specification with the worst figure of the
+whole sign-off run of 2026-12-20 (``signoff run signoff/bilclamp.toml`` in a
+clean clone). Every figure is from the schematic, simulated as transistors
+with junction areas and estimated wire loads. No block is drawn yet, so no
+figure comes from an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 18 26 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - noise (irn_pa)
+     - at most 2.5 pA
+     - 1.14 pA
+     - ff_hot, vcmd 0.7 V
+     - met
+   * - noise, stretch
+     - at most 1.5 pA
+     - 1.14 pA
+     - ff_hot, vcmd 0.7 V
+     - met (gates nothing)
+   * - linearity (inl_pct)
+     - at most 1%
+     - 0.56%
+     - ff_hot, vcmd 0.7 V
+     - met
+   * - clamp offset (vos_mv)
+     - -8 to 8 mV, mean -/+ 3 sigma
+     - -2.69 mV
+     - ss_cold, vcmd 0.7 V, 40 samples
+     - met
+   * - reset (err_mv)
+     - at most 1 mV
+     - 0.018 mV
+     - ff_hot, vcmd 0.7 V
+     - met
+   * - test readback (err_pct)
+     - -3 to 3%
+     - -0.09%
+     - ff_hot, vcmd 0.3 V
+     - met
+   * - test readback, mismatch
+     - -3 to 3%
+     - -0.16%
+     - ss_cold, 40 samples
+     - met
+   * - leakage (ileak_pa)
+     - at most 2 pA
+     - 0.001 pA
+     - ff_hot, 70 C
+     - met
+   * - power (p_mw)
+     - at most 1.6 mW
+     - @POWER@ mW
+     - tt
+     - @POWERST@
+   * - chain, typical (err_pct)
+     - -10 to 10%
+     - @CHAINTT@%
+     - tt
+     - @CHAINTTST@
+   * - chain (err_pct)
+     - -10 to 10%
+     - @CHAINW@%
+     - @CHAINWHERE@
+     - @CHAINST@
+   * - integrate-phase margin
+     - at least 45 degrees
+     - 87.9 degrees
+     - ff_hot, no electrode, C_F 1 pF
+     - met
+   * - reset-phase margin
+     - at least 45 degrees
+     - 73.1 degrees
+     - ff_hot
+     - met
+   * - post-amplifier margin
+     - at least 45 degrees
+     - 58.1 degrees
+     - ff_hot, reset phase
+     - met
+   * - model agreement
+     - -2 to 2%
+     - not built
+     -
+     - pending
+   * - logic bench, reset test, flow
+     - 0 failures, 0 unknowns, 0 violations, slack 0 ns or more
+     - not built
+     -
+     - pending
+
+The benches print these figures beside the rows. They are from the same run
+unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Value
+     - Note
+   * - irn_sampled_pa
+     - 2.09 to 2.88 pA
+     - estimate of the OTA1 noise folded into the two samples, from .noise
+   * - ioffset_pa
+     - @IOFF@ pA
+     - zero-input CDS current less the electrode's standing current
+   * - frames_to_valid
+     - 1
+     - frames after rst_n that give no reading
+   * - lowest voltage at M
+     - 0.146 V
+     - reset bench, tt, vcmd 0.3 V
+   * - pedestal at vint
+     - 7 to 24 mV
+     - offset bench at tt and ff_hot, vcmd 0.3 V (single runs)
 
 5  Blocks
 =========
@@ -199,7 +324,58 @@ periodic noise analysis, so the noise figure is a .noise estimate of the
 integrating state times sqrt(2), as the specification defines it, and the
 sampled figure is a further estimate from the wideband noise at vint.
 
-@VERIFICATION@
+The benches are listed below. Block benches drive the switch controls
+through 1 kOhm with 2 ns edges and start from the operating point with Sin,
+S1 and S2 closed, so the pad starts at the OTA1 balance. The whole-channel
+benches start from rst_n with the sequencer as transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Bench
+     - Figure
+     - What it runs
+   * - noise
+     - irn_pa, irn_sampled_pa
+     - .noise of the analog path in the integrating state, both vcmd
+   * - linearity
+     - inl_pct
+     - CDS current at 7 levels from -300 to +300 pA, best-fit line by
+       ``meas/linearity.py``
+   * - offset
+     - vos_mv
+     - pad minus vcmd 7.5 us after Sin closes, 40 samples, a railed vint fails
+   * - reset
+     - err_mv, vm_min_v
+     - vint minus vcmd 2 us after reset begins, both C_F and both signs
+   * - testcap
+     - err_pct
+     - C_F = 1 pF readback of a 1 V in 50 us ramp, less a frame without it
+   * - leakage
+     - ileak_pa
+     - CDS current with the input open at 70 C, gmin 1e-15 S
+   * - power
+     - p_mw
+     - supply power over frame 1 of the channel with its sequencer
+   * - loops
+     - pm_int_deg, pm_rst_deg, pm_post_deg
+     - Tian probe at each OTA output, electrode 0, 4.7 and 47 pF
+   * - chain
+     - err_pct, ioffset_pa, frames_to_valid
+     - the channel with its sequencer from rst_n, +200 pA step in frame 2
+
+The planted fault ``tests/faults/s3_to_vssa.patch`` ties S3 to vssa, so S2
+leaks with vcmd across it. It must fail the leakage row. Single runs of the
+fault at tt read 73 and 1413 pA against the 2 pA row.
+
+.. figure:: plots/chain_tt.png
+
+   The channel from rst_n at tt with a +200 pA step at 105 us.
+
+.. figure:: plots/linearity.png
+
+   Deviation of the CDS current from its best-fit line.
 
 7  Open items
 =============
@@ -207,4 +383,11 @@ sampled figure is a further estimate from the wideband noise at vint.
 The items below are not built or not met yet. Each stands in
 ``signoff/pending`` with its reason.
 
-@OPEN@
+Every row of the specification that is not built yet stands there: the
+real-number model and its agreement with the transistors, the sequencer's
+self-checking bench, its reset test and its OpenROAD flow, the drawn and
+extracted integrator core with its configuration of kind analog, and the
+planted faults of the model, the layout and the logic. The architecture's block
+targets that are missed (the 1/f corner of OTA1, its white noise at ff_hot,
+its margin alone with 5.5 pF, the zero-input current) and the length of a
+sign-off run are listed there too, each with its figure.

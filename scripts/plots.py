@@ -24,7 +24,7 @@ RUN = Path("build/signoff/bilclamp/spec")
 OUT = Path("doc/plots")
 
 
-def chain_plot(folder):
+def chain_plot(folder, label):
     data = np.loadtxt(folder / "chain_wave.txt")
     time = data[:, 0] * 1e6
     out, vint, samp_i, samp_f = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
@@ -40,13 +40,13 @@ def chain_plot(folder):
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper left", fontsize=8)
-    figure.text(0.01, 0.01, f"from {folder}", fontsize=6)
+    figure.text(0.01, 0.01, label, fontsize=6)
     figure.tight_layout()
     figure.savefig(OUT / "chain_tt.png", dpi=110)
     plt.close(figure)
 
 
-def linearity_plot(folders):
+def linearity_plot(folders, label):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for folder in folders:
         records = read_records(folder / "run.log", expected=7)
@@ -61,7 +61,7 @@ def linearity_plot(folders):
     axis.set_ylabel("deviation from best-fit line (% of 300 pA)")
     axis.set_title("Linearity, C_F 100 fF, G = 1 (schematic)", fontsize=10)
     axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"from {folders[0].parent}", fontsize=6)
+    figure.text(0.01, 0.01, label, fontsize=6)
     figure.tight_layout()
     figure.savefig(OUT / "linearity.png", dpi=110)
     plt.close(figure)
@@ -70,6 +70,7 @@ def linearity_plot(folders):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help="the spec folder of a signoff run")
+    parser.add_argument("--label", default=None, help="the run named on each plot (default: its folder)")
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
 
@@ -77,8 +78,9 @@ def main(argv=None):
     lines = sorted((args.run / "linearity").glob("*"))
     if not (chain / "chain_wave.txt").is_file() or not lines:
         sys.exit(f"plots: no chain or linearity run under {args.run}")
-    chain_plot(chain)
-    linearity_plot(lines)
+    label = args.label or f"from {args.run}"
+    chain_plot(chain, label)
+    linearity_plot(lines, label)
 
 
 if __name__ == "__main__":

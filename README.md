@@ -28,14 +28,30 @@ with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
 ## Results
 
 The table gives the specification's rows as the last whole sign-off run
-printed them (`signoff run signoff/bilclamp.toml`, run of @RUNDATE@ on this
-commit's sources). Every figure is from the schematic, simulated as
+printed them (`signoff run signoff/bilclamp.toml`, run of 2026-12-20 in a clean clone of
+these sources). Every figure is from the schematic, simulated as
 transistors with junction areas and estimated wire loads, at the worst of
 the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and
 ff_hot (1.98 V, 70 C, res and cap low). No block is drawn yet, so no figure
 comes from an extracted layout.
 
-@RESULTS@
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| noise, irn_pa | at most 2.5 pA (stretch 1.5) | 1.14 pA | ff_hot, vcmd 0.7 V | met, stretch met |
+| linearity, inl_pct | at most 1% | 0.56% | ff_hot, vcmd 0.7 V | met |
+| clamp offset, vos_mv | mean -/+ 3 sigma within +/-8 mV | -2.69 mV | ss_cold, 40 samples | met |
+| reset, err_mv | at most 1 mV | 0.018 mV | ff_hot | met |
+| test readback, err_pct | +/-3%, corners and 40 samples | -0.16% | ss_cold, sample 38 | met |
+| leakage, ileak_pa | at most 2 pA at 70 C | 0.001 pA | ff_hot | met |
+| power, p_mw | at most 1.6 mW at tt | @POWER@ mW | tt | @POWERST@ |
+| chain, typical, err_pct | +/-10% at tt | @CHAINTT@% | tt | @CHAINTTST@ |
+| chain, err_pct | +/-10% at every corner | @CHAINW@% | @CHAINWHERE@ | @CHAINST@ |
+| integrate, reset and post-amplifier margins | at least 45 degrees | 87.9, 73.1 and 58.1 degrees | ff_hot | met |
+| model agreement, logic bench, reset test, flow | as locked | not built | | pending |
+
+Beside the rows, the chain bench reads a zero-input current of @IOFF@ pA
+and needs one frame after rst_n before the first valid reading, and the
+sampled noise estimate is 2.09 to 2.88 pA.
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI
 prints. The datasheet is `doc/datasheet.rst`.
@@ -56,7 +72,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make demo` | builds the sequencer netlist and runs the whole-channel bench (chain) at the typical corner, which prints the +200 pA readback error, the zero-input current and the frames to the first valid reading |
+| `make demo` | builds the sequencer netlist and runs the whole-channel bench (chain) at the typical corner, which prints the +200 pA readback error, the zero-input current and the frames to the first valid reading (about 40 minutes) |
 | `make check` | the test command: builds the sequencer netlist, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages of `requirements.txt` (and `make` or
@@ -78,4 +94,4 @@ While designing, one bench at one corner runs with
 | scripts/, mk/ | sequencer synthesis and its SPICE writer |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | datasheet, design review, design notes, bench times, plots |
+| doc/ | datasheet, design review, design notes, bench times; `doc/plots/` is written by `make plots` (scripts/plots.py, which needs matplotlib) from the last sign-off run |
