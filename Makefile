@@ -30,7 +30,7 @@ demo: sequencer
 
 # datasheet plots from the last sign-off run; needs matplotlib
 plots:
-	python3 scripts/plots.py
+	PYTHONPATH=. python3 scripts/plots.py
 
 clean:
 	rm -rf build

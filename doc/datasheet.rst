@@ -139,7 +139,9 @@ through frame 0 and spoils the following frames (see section 7).
 
 The table gives every row of the specification with the worst figure of the
 whole sign-off run of 2026-12-20 (``signoff run signoff/bilclamp.toml`` in a
-clean clone). Every figure is from the schematic, simulated as transistors
+clean clone), except the chain rows. Their three runs hit signoff's
+30-minute time-out there, and the chain figure comes from one run of the
+chain deck at tt at reltol = 1e-5 outside the sign-off. Every figure is from the schematic, simulated as transistors
 with junction areas and estimated wire loads. No block is drawn yet, so no
 figure comes from an extracted layout.
 
@@ -194,19 +196,19 @@ figure comes from an extracted layout.
      - met
    * - power (p_mw)
      - at most 1.6 mW
-     - @POWER@ mW
+     - 1.20 mW
      - tt
-     - @POWERST@
+     - met
    * - chain, typical (err_pct)
      - -10 to 10%
-     - @CHAINTT@%
+     - -0.39%
      - tt
-     - @CHAINTTST@
+     - met in one run outside sign-off; the clean-clone run timed out
    * - chain (err_pct)
      - -10 to 10%
-     - @CHAINW@%
-     - @CHAINWHERE@
-     - @CHAINST@
+     - -0.39 at tt%
+     - tt only
+     - not measured: the clean-clone run timed out at 30 minutes, and ss_cold and ff_hot have not run at reltol = 1e-5
    * - integrate-phase margin
      - at least 45 degrees
      - 87.9 degrees
@@ -247,7 +249,7 @@ unless noted.
      - 2.09 to 2.88 pA
      - estimate of the OTA1 noise folded into the two samples, from .noise
    * - ioffset_pa
-     - @IOFF@ pA
+     - -0.7 (tt, reltol = 1e-5) pA
      - zero-input CDS current less the electrode's standing current
    * - frames_to_valid
      - 1

@@ -40,14 +40,14 @@ named below the table.
      - rst_post ends at 8 us and V_i is taken at 10 us (dt = 39 us). S2 has a
        full-size dummy, which leaves 7 to 24 mV at vint.
      - chain bench prints ioffset_pa
-     - ioffset_pa @IOFF@ pA
+     - ioffset_pa -0.7 (tt, reltol = 1e-5) pA
    * - R3
      - The reset switch cannot meet 400 Ohm and 3 fC together.
      - serious
      - The reset loop drives only X through S1 and S2, and S2 and Sin are
        sized for resistance at ss_cold and charge at ff_hot, with dummies.
      - reset bench at both vcmd and every corner, chain bench ioffset_pa
-     - reset err_mv 0.004 to 0.018 mV; ioffset_pa @IOFF@ pA
+     - reset err_mv 0.004 to 0.018 mV; ioffset_pa -0.7 (tt, reltol = 1e-5) pA
    * - R4
      - Node M floats below vssa during a half-period non-overlap.
      - serious
@@ -76,7 +76,7 @@ named below the table.
      - rst_n holds the restore state (Sin, S2, S3 closed, S1 open, strobes
        low).
      - chain bench from rst_n; the sequencer's reset bench is not built yet
-     - chain bench starts from rst_n and reads within @CHAINRANGE@
+     - chain bench starts from rst_n and reads within -0.39% at tt (one run at reltol = 1e-5 outside sign-off)
    * - R8
      - The readings include the electrode's standing current (7% of a 1 nA
        test ramp at vcmd 0.7 V).
@@ -84,7 +84,7 @@ named below the table.
      - Every reading is a stimulus frame less a frame without stimulus, and
        the tester ramp is 1 V in 50 us (2 nA).
      - testcap and chain benches
-     - testcap err_pct -0.16 to +0.16%; chain err_pct @CHAINRANGE@
+     - testcap err_pct -0.16 to +0.16%; chain err_pct -0.39% at tt (one run at reltol = 1e-5 outside sign-off)
    * - R9
      - CI time was not shown.
      - moderate
@@ -119,7 +119,7 @@ named below the table.
        through 1 kOhm. The split with the sequencer's own edges is read by the
        chain bench.
      - chain bench ioffset_pa
-     - ioffset_pa @IOFF@ pA against the 5 pA target
+     - ioffset_pa -0.7 (tt, reltol = 1e-5) pA against the 5 pA target
    * - R14
      - The sampled noise missed the charge that Sin samples, and e_w rises at
        ff_hot.
@@ -136,7 +136,7 @@ named below the table.
        and gives no strobes in it.
      - chain bench frames_to_valid; a run with OTA1 offset added is not
        made yet
-     - @S1RES@
+     - still open: with -8 mV added to OTA1 (tt, vcmd 0.3 V, one chain run at default tolerances outside CI) vint rails through frame 0 and the +200 pA step reads -52%; one frame at 1 pF absorbs about 6 mV of offset, against a measured sigma of 0.8 mV
    * - S2
      - The offset bench can pass a channel whose offset is beyond 8 mV,
        because a railed integrator compresses large offsets.

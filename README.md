@@ -43,18 +43,22 @@ comes from an extracted layout.
 | reset, err_mv | at most 1 mV | 0.018 mV | ff_hot | met |
 | test readback, err_pct | +/-3%, corners and 40 samples | -0.16% | ss_cold, sample 38 | met |
 | leakage, ileak_pa | at most 2 pA at 70 C | 0.001 pA | ff_hot | met |
-| power, p_mw | at most 1.6 mW at tt | @POWER@ mW | tt | @POWERST@ |
-| chain, typical, err_pct | +/-10% at tt | @CHAINTT@% | tt | @CHAINTTST@ |
-| chain, err_pct | +/-10% at every corner | @CHAINW@% | @CHAINWHERE@ | @CHAINST@ |
+| power, p_mw | at most 1.6 mW at tt | 1.20 mW | tt | met |
+| chain, typical, err_pct | +/-10% at tt | -0.39% | tt | met in one run outside sign-off; the clean-clone run timed out |
+| chain, err_pct | +/-10% at every corner | -0.39 at tt% | tt only | not measured: the clean-clone run timed out at 30 minutes, and ss_cold and ff_hot have not run at reltol = 1e-5 |
 | integrate, reset and post-amplifier margins | at least 45 degrees | 87.9, 73.1 and 58.1 degrees | ff_hot | met |
 | model agreement, logic bench, reset test, flow | as locked | not built | | pending |
 
-Beside the rows, the chain bench reads a zero-input current of @IOFF@ pA
+Beside the rows, the chain bench reads a zero-input current of -0.7 (tt, reltol = 1e-5) pA
 and needs one frame after rst_n before the first valid reading, and the
 sampled noise estimate is 2.09 to 2.88 pA.
 
-The open items, with their reasons, are listed in `signoff/pending`, which CI
-prints. The datasheet is `doc/datasheet.rst`.
+The chain rows come from one run of the chain deck at tt at reltol = 1e-5
+outside the sign-off. In the whole clean-clone run the three chain runs hit
+signoff's 30-minute time-out, because the sequencer's flip-flops need
+reltol = 1e-5 in ngspice. The chain bench now has 60 minutes, and that run
+has not been repeated yet. The open items, with their reasons, are listed in
+`signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
 
 ## Set-up and use
 
