@@ -103,7 +103,7 @@ named below the table.
      - serious
      - Restore state while rst_n is low, with Sin, S2 and S3 closed.
      - chain bench prints frames_to_valid
-     - frames_to_valid 1 at every corner
+     - frames_to_valid 1 (tt; 1 also at ss_cold and ff_hot at default tolerances)
    * - R12
      - The swing table left out the standing current and the pedestal.
      - serious
@@ -148,5 +148,9 @@ named below the table.
      - vos_mv mean -0.24 mV, sigma 0.78 to 0.82 mV, mean -/+ 3 sigma -2.69 to +2.21 mV; no sample railed
 
 The results are those of the whole sign-off run of 2026-12-20 (``signoff run
-signoff/bilclamp.toml`` in a clean clone), except S1, which comes from one
-chain run at tt outside CI, and the e_w figure of R14, from the ota deck.
+signoff/bilclamp.toml`` in a clean clone), except the chain figures
+(ioffset_pa, err_pct, frames_to_valid), which come from one run of the
+chain deck at tt at reltol = 1e-5 outside the sign-off, because the chain
+runs of the whole run hit its 30-minute time-out, S1, which comes from one
+chain run at tt at default tolerances outside CI, and the e_w figure of R14,
+from the ota deck.
