@@ -3,7 +3,7 @@
 * ============================================================================
 * S1 joins vint to the middle node m, S2 joins m to the summing node x, and S3
 * holds m at vcmd while the integrator runs, so S2 leaks with almost no
-* drain-source voltage. S2 has a half-size dummy on x, clocked in antiphase.
+* drain-source voltage. S2 has a full-size dummy on x, clocked in antiphase.
 
 .subckt tswitch vint x vcmd s1 s2 s3 vdda vssa
 
@@ -19,10 +19,10 @@ xs1n vint s1   m    vssa sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32 
 xs1p vint s1b  m    vdda sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- S2, m to x
-* NMOS alone keeps its gate at vssa while open, 400 Ohm at ss_cold and
-* vcmd 0.7 V. It sits in the isolated
-* p-well of the summing node, whose body is vcmd, so its junctions at x see
-* only the clamp offset and do not leak.
+* NMOS alone keeps its gate at vssa while open. 4 um keeps the reset-loop
+* margin above 70 degrees with a pedestal of 7 to 24 mV. It sits in the
+* isolated p-well of the summing node, whose body is vcmd, so its junctions
+* at x see only the clamp offset and do not leak.
 xs2  m    s2   x    vcmd sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 * Full-size dummy, not half, because M floats for the gap while S2 opens, so
 * nearly all of the channel charge goes to x (48 mV at vint with half size).
