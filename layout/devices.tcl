@@ -1,0 +1,68 @@
+# ============================================================================
+# devices.tcl  Kit device cells of the integrator core
+# ============================================================================
+# Run in magic -dnull -noconsole with the kit's sky130A.magicrc. Each device
+# is drawn by the kit's generator in its own cell and written to
+# build/devices/CELL.gds. Widths are per finger.
+
+file mkdir [lindex $argv end]
+cd [lindex $argv end]
+
+proc device {cell kind overrides} {
+    load $cell -silent
+    box values 0 0 0 0
+    set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $overrides]
+    sky130::sky130_fd_pr__${kind}_draw $params
+    save $cell
+    gds write $cell.gds
+}
+
+# ---------------------------------------------------------------- OTA, PMOS
+device ota_mb        pfet_01v8            {w 10   l 2   nf 1}
+device ota_mt        pfet_01v8            {w 20   l 2   nf 16}
+device ota_mr_half   pfet_01v8            {w 5    l 2   nf 1}
+device ota_pp        pfet_01v8_lvt        {w 12   l 1   nf 2}
+device ota_pair      pfet_01v8_lvt        {w 25   l 1.5 nf 10}
+device ota_pair_dum  pfet_01v8_lvt        {w 25   l 1.5 nf 2}
+device ota_casp      pfet_01v8_lvt        {w 20   l 1   nf 4}
+device ota_casp_dum  pfet_01v8_lvt        {w 20   l 1   nf 2}
+device ota_mirror    pfet_01v8_lvt        {w 15   l 1.2 nf 2}
+device ota_p6        pfet_01v8_lvt        {w 20   l 1   nf 6}
+
+# ---------------------------------------------------------------- OTA, NMOS
+device ota_nr        nfet_01v8            {w 15.8 l 3   nf 1}
+device ota_nc        nfet_01v8            {w 8    l 1   nf 1}
+device ota_nl        nfet_01v8            {w 12   l 2.5 nf 2}
+device ota_sink      nfet_01v8            {w 25   l 3   nf 6}
+device ota_sink_dum  nfet_01v8            {w 25   l 3   nf 2}
+device ota_casn      nfet_01v8            {w 15   l 1   nf 2}
+device ota_casn_dum  nfet_01v8            {w 15   l 1   nf 2}
+device ota_n6        nfet_01v8            {w 25   l 2.5 nf 28}
+
+# ---------------------------------------------------------------- OTA, resistors and Cc
+# Snakes of equal segments, so the total length is nx times l.
+device ota_rr        res_high_po_1p41     {l 25.1917 nx 12 snake 1 guard 0}
+device ota_rc        res_high_po_0p35     {l 20.3    nx 10 snake 1 guard 0}
+device ota_rp        res_high_po_0p35     {l 21.5    nx 4  snake 1 guard 0}
+device ota_rs        res_high_po_1p41     {l 14.77   nx 1  guard 0}
+device ota_rz        res_high_po_0p35     {l 1.3     nx 1  guard 0}
+device ota_cc        cap_mim_m3_1         {w 22.67 l 22.67 nx 3 ny 3}
+
+# ---------------------------------------------------------------- feedback capacitor unit
+device cf_unit       cap_mim_m3_1         {w 6.92 l 6.92}
+
+# ---------------------------------------------------------------- switches and inverters
+device sw_p1         pfet_01v8            {w 1    l 0.15 nf 1}
+device sw_p2         pfet_01v8            {w 2    l 0.15 nf 1}
+device sw_p6         pfet_01v8            {w 6    l 0.15 nf 1}
+device sw_p8         pfet_01v8            {w 8    l 0.15 nf 1}
+device sw_n05        nfet_01v8            {w 0.5  l 0.15 nf 1}
+device sw_n1         nfet_01v8            {w 1    l 0.15 nf 1}
+device sw_n1p5       nfet_01v8            {w 1.5  l 0.15 nf 1}
+device sw_n2         nfet_01v8            {w 2    l 0.15 nf 1}
+device sw_n3         nfet_01v8            {w 3    l 0.15 nf 1}
+device sw_n4         nfet_01v8            {w 4    l 0.15 nf 1}
+device sw_n6         nfet_01v8            {w 6    l 0.15 nf 1}
+device sw_n8         nfet_01v8            {w 8    l 0.15 nf 1}
+
+quit -noprompt

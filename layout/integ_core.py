@@ -1,0 +1,708 @@
+# ============================================================================
+# integ_core.py  Drawn integrator core, placement and wiring
+# ============================================================================
+# The devices are the kit generator's cells from layout/devices.tcl. Devices
+# sit in two rows, PMOS above and NMOS below a channel of horizontal metal 4
+# tracks, one track a net. Every terminal reaches its track by one vertical
+# metal 3 drop. The C_F array sits above the channel between the OTA and the
+# switches, so the summing node x stays on metal 4 and metal 5.
+
+import os
+import sys
+
+import klayout.db as db
+
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DEVICES = os.path.join(ROOT, "build", "devices")
+OUTPUT  = os.path.join(ROOT, "build", "gds", "integ_core.gds")
+
+# ---------------------------------------------------------------- layers
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "tap":  (65, 44), "nsdm": (93, 44),
+    "licon":  (66, 44), "li":    (67, 20), "mcon": (67, 44),
+    "m1":     (68, 20), "via1":  (68, 44), "m2":   (69, 20), "via2": (69, 44),
+    "m3":     (70, 20), "via3":  (70, 44), "m4":   (71, 20), "via4": (71, 44),
+    "m5":     (72, 20),
+}
+TEXT = {"m4": (71, 5), "m5": (72, 5)}
+
+# ---------------------------------------------------------------- wiring rules
+GRID        = 0.005
+DROP        = 0.40      # metal 3 drop width
+DROP_SPACE  = 0.30
+TRACK       = 0.50      # metal 4 signal track width
+POWER_TRACK = 1.50
+TRACK_SPACE = 0.40
+STRAP       = 0.50      # metal 2 source and drain strap height
+CELL_GAP    = 0.60      # between neighbouring device cells
+SWITCH_GAP  = 2.40      # leaves one-finger switches room to move their drops
+SEGMENT_GAP = 3.00      # between an n-well stretch and a p-substrate one
+ROW_MARGIN  = 1.50      # between a row and the channel
+
+PORTS = ["in", "vint", "vcmd", "tramp", "sin", "s1", "s2", "s3", "cf", "tst",
+         "ib", "vdda", "vssa"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Core:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("integ_core")
+        self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.text = {name: self.layout.layer(*spec) for name, spec in TEXT.items()}
+        self.cells = {}
+        self.terminals = []     # (net, x choices, y, payload)
+        self.drops = []         # (net, box)
+        self.extent = {}        # net -> [xmin, xmax] on its track
+        self.track_y = {}
+
+    # ------------------------------------------------------------ primitives
+    def box(self, name, x1, y1, x2, y2):
+        self.top.shapes(self.layer[name]).insert(
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        pitch = size + space
+        nx = max(1, int((x2 - x1 - size) // pitch) + 1)
+        ny = max(1, int((y2 - y1 - size) // pitch) + 1)
+        x0 = snap((x1 + x2 - (nx - 1) * pitch) / 2)
+        y0 = snap((y1 + y2 - (ny - 1) * pitch) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y, wide=False):
+        w, h = (0.16, 0.13) if wide else (0.13, 0.16)
+        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("m1", x - w, y - h, x + w, y + h)
+        self.box("m2", x - w, y - h, x + w, y + h)
+
+    def via2(self, x, y):
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+    def via3(self, x, y):
+        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    def via4(self, x, y):
+        self.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+        self.box("m4", x - 0.65, y - 0.65, x + 0.65, y + 0.65)
+        self.box("m5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+
+    def label(self, layer, net, x, y):
+        self.top.shapes(self.text[layer]).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
+    # ------------------------------------------------------------ device cells
+    def cell(self, name):
+        if name not in self.cells:
+            source = db.Layout()
+            source.read(os.path.join(DEVICES, name + ".gds"))
+            target = self.layout.create_cell(name)
+            target.copy_tree(source.cell(name))
+            self.cells[name] = target
+        return self.cells[name]
+
+    def shapes(self, name, layer, trans):
+        cell = self.cell(name)
+        found = []
+        for shape in cell.shapes(self.layout.layer(*LAYERS[layer])).each():
+            found.append(shape.dbox.transformed(trans))
+        return found
+
+    def place(self, name, x, y, angle=0):
+        trans = db.DCplxTrans(1, angle, False, snap(x), snap(y))
+        self.top.insert(db.DCellInstArray(self.cell(name).cell_index(), trans))
+        return trans
+
+    def bbox(self, name):
+        return self.cell(name).dbbox()
+
+    # ------------------------------------------------------------ terminals
+    def terminal(self, net, y, choices, payload, first=False):
+        entry = (net, [snap(c) for c in choices], snap(y), payload)
+        if first:
+            self.terminals.insert(0, entry)
+        else:
+            self.terminals.append(entry)
+
+    def note_extent(self, net, x):
+        low, high = self.extent.get(net, [x, x])
+        self.extent[net] = [min(low, x), max(high, x)]
+
+
+core = Core()
+# ---------------------------------------------------------------- transistors
+def ring(core, name, trans, far_top):
+    rings = sorted(core.shapes(name, "li", trans), key=lambda b: b.center().y)
+    return rings[-1] if far_top else rings[0]
+
+
+def mos(core, name, x, row, g, a, b):
+    """Place one kit MOS cell with its left edge at x; return its right edge."""
+    upper = row.upper
+    local = core.bbox(name)
+    probe = db.DCplxTrans(1, 0, False, 0, 0)
+    far = ring(core, name, probe, upper)
+    trans = core.place(name, x - local.left, row.rail - far.center().y)
+    box = local.transformed(trans)
+    row.rings.append(ring(core, name, trans, upper))
+    row.cells.append(box)
+
+    metal = core.shapes(name, "m1", trans)
+    stripes = sorted((m for m in metal if m.height() > m.width()), key=lambda m: m.center().x)
+    pads = [m for m in metal if m.height() <= m.width()]
+    middle = box.center().y
+    far_pads = [p for p in pads if (p.center().y < middle) != upper]
+    pads = [p for p in pads if (p.center().y < middle) == upper]
+    xc = snap(box.center().x)
+
+    # far-side poly contacts joined as well, which also gives them metal area
+    far_y = snap(far_pads[0].center().y)
+    core.box("m1", min(min(p.left for p in far_pads), xc - 0.18), far_y - 0.13,
+             max(max(p.right for p in far_pads), xc + 0.18), far_y + 0.13)
+
+    # gate bar over the channel-side poly contacts
+    bar_left = min(p.left for p in pads)
+    bar_right = max(p.right for p in pads)
+    if bar_right - bar_left < 0.32:
+        bar_left, bar_right = xc - 0.16, xc + 0.16
+    bar_y = snap(pads[0].center().y)
+    core.box("m1", bar_left, bar_y - 0.13, bar_right, bar_y + 0.13)
+    spread = row.gap / 2 - 0.3 if len(stripes) == 2 else 0.0
+    gate_choices = [xc] + [xc + s * k * 0.4 for k in range(1, 40) for s in (1, -1)
+                           if bar_left - spread + 0.2 <= xc + s * k * 0.4 <= bar_right + spread - 0.2]
+
+    def gate(x):
+        core.box("m1", min(x - 0.16, bar_left), bar_y - 0.13, max(x + 0.16, bar_right), bar_y + 0.13)
+        core.via1(x, bar_y, wide=True)
+        core.via2(x, bar_y)
+
+    core.terminal(g, bar_y, gate_choices, payload=gate)
+
+    span_low = min(s.bottom for s in stripes)
+    span_high = max(s.top for s in stripes)
+    if len(stripes) == 2:
+        # one finger: source strap to the left, drain strap to the right
+        y = snap((span_low + span_high) / 2)
+        height = STRAP if span_high - span_low >= 1.0 else 0.32
+        for stripe, net, side in ((stripes[0], a, -1), (stripes[1], b, 1)):
+            sx = snap(stripe.center().x)
+            start = sx if abs(sx - xc) >= 0.7 else xc + side * 0.7
+            edge = box.right + spread - 0.2 if side > 0 else box.left - spread + 0.2
+            choices = [start + side * k * 0.4 for k in range(0, 20)
+                       if side * (start + side * k * 0.4) <= side * edge] or [start]
+
+            def strap(x, sx=sx, y=y, height=height):
+                core.via1(sx, y)
+                core.box("m2", min(sx, x) - 0.13, y - height / 2, max(sx, x) + 0.13, y + height / 2)
+                core.via2(x, y)
+
+            core.terminal(net, y, choices, payload=strap)
+        return box.right
+
+    # several fingers: one strap for each of the two nets
+    near, far_y = (0.25, 0.6) if upper else (0.75, 0.4)
+    for index, net, fraction, side in ((0, a, near, -1), (1, b, far_y, 1)):
+        y = snap(span_low + fraction * (span_high - span_low))
+        group = stripes[index::2]
+        left = snap(stripes[0].center().x)
+        right = snap(stripes[-1].center().x)
+        for stripe in group:
+            core.via1(snap(stripe.center().x), y)
+        core.box("m2", left - 0.13, y - STRAP / 2, right + 0.13, y + STRAP / 2)
+        start = snap(xc + side * 0.8)
+        start = min(max(start, left), right)
+        choices = [start + s * k * 0.4 for k in range(0, 200) for s in ((1, -1) if k else (1,))
+                   if left <= start + s * k * 0.4 <= right]
+        core.terminal(net, y, choices, payload=lambda x, y=y: core.via2(x, y))
+    return box.right
+
+
+class Row:
+    def __init__(self, upper, rail, net, gap=CELL_GAP):
+        self.upper = upper
+        self.rail = rail
+        self.net = net
+        self.gap = gap
+        self.rings = []
+        self.cells = []
+        self.ties = []
+
+
+def rail(core, row, x1, x2):
+    """Metal 1 rail over the far-side guard rings, joined to its track by ties."""
+    y = row.rail
+    core.box("m1", x1, y - 0.145, x2, y + 0.145)
+    for li in row.rings:
+        core.cuts("mcon", li.left + 0.1, li.bottom, li.right - 0.1, li.top, 0.17, 0.19)
+    for x in row.ties:
+        core.terminal(row.net, y, [x], payload=lambda x, y=y: (core.via1(x, y), core.via2(x, y)))
+
+
+def tie(row, x):
+    """Reserve a column for a rail tie; return the next free x."""
+    row.ties.append(snap(x + 0.8))
+    return x + 1.6 + row.gap
+
+
+# ---------------------------------------------------------------- resistors
+def resistor(core, name, x, row, a, b):
+    """Place a kit poly resistor; snakes turn so both ends face the channel."""
+    local = core.bbox(name)
+    ends = core.shapes(name, "li", db.DCplxTrans())
+    straight = len(ends) == 2 and abs(ends[0].center().y + ends[1].center().y) < 0.01 \
+        and ends[0].center().y * ends[1].center().y < 0
+    angle = 90 if straight else 180
+    turned = local.transformed(db.DCplxTrans(1, angle, False, 0, 0))
+    if row.upper:
+        y = row.rail - 0.5 - turned.top
+    else:
+        y = row.rail + 0.5 - turned.bottom
+    trans = core.place(name, x - turned.left, y, angle)
+    box = local.transformed(trans)
+    row.cells.append(box)
+    pads = sorted((e.transformed(trans) for e in ends), key=lambda e: e.center().x)
+    covered = core.shapes(name, "m1", trans)
+    for pad, net in zip(pads, (a, b)):
+        if not any(m.overlaps(pad) for m in covered):
+            core.cuts("mcon", pad.left, pad.bottom, pad.right, pad.top, 0.17, 0.19)
+            core.box("m1", pad.left, pad.bottom, pad.right, pad.top)
+        cx, cy = snap(pad.center().x), snap(pad.center().y)
+        if pad.width() > pad.height():
+            choices = [cx + s * k * 0.4 for k in range(0, 10) for s in ((1, -1) if k else (1,))
+                       if pad.left + 0.2 <= cx + s * k * 0.4 <= pad.right - 0.2]
+            core.terminal(net, cy, choices, payload=lambda x, y=cy: (core.via1(x, y), core.via2(x, y)))
+        else:
+            core.terminal(net, cy, [cx], payload=lambda x, y=cy: (core.via1(x, y), core.via2(x, y)))
+    return box.right
+
+
+# ---------------------------------------------------------------- compensation capacitor
+def compensation(core, x, y_center, top_net, bottom_net):
+    """Cc array at the left end; return its right edge."""
+    name = "ota_cc"
+    local = core.bbox(name)
+    trans = core.place(name, x - local.left, y_center - local.center().y)
+    box = local.transformed(trans)
+    plates = core.shapes(name, "m4", trans)
+    links = [m for m in plates if m.width() < 0.6 and m.top >= box.top - 0.01]
+    strips = [m for m in plates if m.width() < 0.6 and m.height() > box.height() - 0.01]
+    links = [m for m in links if m not in strips]
+    line_top = snap(box.right + 1.2)
+    line_bottom = snap(box.right + 2.2)
+
+    # top plates up to a bar above the array
+    bar = box.top + 0.6
+    for link in links:
+        core.box("m4", link.left, link.top - 0.2, link.right, bar + 0.6)
+    core.box("m4", min(l.left for l in links), bar, line_top + 0.3, bar + 0.6)
+    y = snap(bar + 0.3)
+    core.terminal(top_net, y, [line_top], lambda x, y=y: core.via3(x, y), first=True)
+
+    # bottom plates down to a bar below the array
+    bar = box.bottom - 0.6
+    for strip in strips:
+        core.box("m4", strip.left, bar - 0.6, strip.right, strip.bottom + 0.2)
+    core.box("m4", min(s.left for s in strips), bar - 0.6, line_bottom + 0.3, bar)
+    y = snap(bar - 0.3)
+    core.terminal(bottom_net, y, [line_bottom], lambda x, y=y: core.via3(x, y), first=True)
+    return line_bottom + 1.0
+
+
+# ---------------------------------------------------------------- feedback capacitor array
+# Inner 4 x 4 units, bottom row first, inside a ring of dummies. The ten
+# C_F units (F fixed, B switched) share one centroid, and C_test (T) sits
+# beside the fixed unit. Dummies (D) have both plates on vdda.
+PATTERN = ["DBBD",
+           "BDFB",
+           "BBTB",
+           "DBBD"]
+UNIT_NET   = {"F": "vint", "B": "pbank", "T": "ptest", "D": "vdda"}
+LINE_SLOT  = {"vdda": 0, "pbank": 1, "vint": 2, "ptest": 3}
+UNIT_PITCH = (14.0, 9.32)
+
+
+def capacitor_array(core, x, y):
+    """Place the array with its lower-left unit edge at (x, y); return its right edge."""
+    name = "cf_unit"
+    local = core.bbox(name)
+    px, py = UNIT_PITCH
+    x0 = snap(x - local.left)
+    y0 = snap(y - local.bottom)
+    plate = core.shapes(name, "m4", db.DCplxTrans())
+    top_plate = max(plate, key=lambda m: m.width())
+    strip = min(plate, key=lambda m: m.width())
+    strap_x = snap(top_plate.center().x)
+    lines = {}
+
+    def kind(i, j):
+        if 0 < i < 5 and 0 < j < 5:
+            return PATTERN[i - 1][j - 1]
+        return "D"
+
+    for i in range(6):
+        for j in range(6):
+            cx, cy = x0 + j * px, y0 + i * py
+            core.place(name, cx, cy)
+            unit = kind(i, j)
+            net = UNIT_NET[unit]
+            line_x = snap(cx + local.right + 0.65 + LINE_SLOT[net] * 0.8)
+            if unit == "D":
+                core.box("m4", cx + top_plate.right - 0.2, cy - 0.5, cx + strip.left + 0.2, cy + 0.5)
+            core.box("m4", cx + strip.left, cy - 0.3, line_x + 0.2, cy + 0.3)
+            core.via3(line_x, cy)
+            lines[line_x] = (net, max(lines.get(line_x, (net, cy))[1], cy))
+            if unit != "D":
+                low = cy - 3.0 if i == 1 else cy - py / 2 - 0.3
+                high = cy + 3.0 if i == 4 else cy + py / 2 + 0.3
+                core.box("m4", cx + strap_x - 1.0, low, cx + strap_x + 1.0, high)
+
+    # x bars between the inner rows
+    for i in range(1, 4):
+        gy = y0 + (i + 0.5) * py
+        core.box("m4", x0 + px + strap_x - 1.0, gy - 0.3, x0 + 4 * px + strap_x + 1.0, gy + 0.3)
+
+    for line_x, (net, top) in lines.items():
+        core.terminal(net, top, [line_x], lambda x, y=top: None, first=True)
+
+    # x leaves on metal 5 over the bottom dummy row
+    exit_x = snap(x0 + 2 * px + strap_x)
+    exit_y = snap(y0 + 1.5 * py)
+    core.via4(exit_x, exit_y)
+    core.x_exit = (exit_x, exit_y)
+    return x0 + 5 * px + local.right + 0.65 + 4 * 0.8
+
+
+# ---------------------------------------------------------------- isolated p-well
+def pocket(core, x, row, devices):
+    """Devices in a p-well over deep n-well, tied to the row's rail net, inside an
+    n-well ring on vdda. Return the right edge of the ring."""
+    hole_margin = 1.0
+    dnwell_margin = 1.03
+    ring_margin = 0.4
+    start = x + ring_margin + dnwell_margin + hole_margin
+    cursor = start
+    for index, (name, g, a, b) in enumerate(devices):
+        if index == len(devices) // 2:
+            cursor = tie(row, cursor)
+        cursor = mos(core, name, cursor, row, g, a, b) + row.gap
+    cursor -= row.gap
+    cells = db.DBox()
+    for box in row.cells:
+        cells += box
+    hole = cells.enlarged(hole_margin, hole_margin)
+    deep = hole.enlarged(dnwell_margin, dnwell_margin)
+    outer = deep.enlarged(ring_margin, ring_margin)
+    core.box("dnwell", deep.left, deep.bottom, deep.right, deep.top)
+    for side in ((outer.left, outer.bottom, hole.left, outer.top),
+                 (hole.right, outer.bottom, outer.right, outer.top),
+                 (outer.left, outer.bottom, outer.right, hole.bottom),
+                 (outer.left, hole.top, outer.right, outer.top)):
+        core.box("nwell", *side)
+
+    # n-tap ring in the middle of the n-well ring
+    middle = (dnwell_margin + ring_margin) / 2
+    band = hole.enlarged(middle, middle)
+    for name, half in (("tap", 0.205), ("nsdm", 0.33), ("li", 0.085)):
+        inner = band.enlarged(-half, -half)
+        outer_band = band.enlarged(half, half)
+        for side in ((outer_band.left, outer_band.bottom, inner.left, outer_band.top),
+                     (inner.right, outer_band.bottom, outer_band.right, outer_band.top),
+                     (outer_band.left, outer_band.bottom, outer_band.right, inner.bottom),
+                     (outer_band.left, inner.top, outer_band.right, outer_band.top)):
+            core.box(name, *side)
+    for x1, y1, x2, y2 in ((band.left, band.bottom, band.left, band.top),
+                           (band.right, band.bottom, band.right, band.top),
+                           (band.left, band.bottom, band.right, band.bottom),
+                           (band.left, band.top, band.right, band.top)):
+        core.cuts("licon", x1 - 0.085, y1 + 0.4, x2 + 0.085, y2 - 0.4, 0.17, 0.17) \
+            if x1 == x2 else core.cuts("licon", x1 + 0.4, y1 - 0.085, x2 - 0.4, y2 + 0.085, 0.17, 0.17)
+
+    # channel side of the n-tap ring carries the vdda tie
+    edge = band.bottom if row.upper else band.top
+    core.box("m1", band.left + 0.4, edge - 0.145, band.right - 0.4, edge + 0.145)
+    core.cuts("mcon", band.left + 0.4, edge - 0.085, band.right - 0.4, edge + 0.085, 0.17, 0.19)
+    tie_x = snap(band.left + 1.0)
+    core.terminal("vdda", snap(edge), [tie_x + k * 0.4 for k in range(0, 20)],
+                  lambda x, y=snap(edge): (core.via1(x, y), core.via2(x, y)))
+    return outer.right
+
+
+# ---------------------------------------------------------------- channel
+CHANNEL_HEIGHT = 36.0
+TOP_TRACKS     = ["x", "vcmd", "vint", "vdda", "pbank", "ptest"]
+BOTTOM_TRACKS  = ["vssa"]
+POWER          = ["vdda", "vssa"]
+
+
+def assign_tracks(core, low, high):
+    for net, choices, y, payload in core.terminals:
+        core.note_extent(net, choices[0])
+    core.note_extent("x", core.x_exit[0])
+    y = high - 0.9
+    core.track_y["x"] = y
+    y -= 1.2
+    for net in TOP_TRACKS[1:]:
+        y -= (width(net) - TRACK) / 2
+        core.track_y[net] = y
+        y -= (width(net) + TRACK) / 2 + TRACK_SPACE
+    y_power = low + 0.2 + POWER_TRACK / 2
+    for net in reversed(BOTTOM_TRACKS):
+        core.track_y[net] = y_power
+        y_power += POWER_TRACK + TRACK_SPACE
+    floor = y_power - POWER_TRACK / 2 + TRACK / 2
+    taken = []
+    others = [n for n in core.extent if n not in TOP_TRACKS + BOTTOM_TRACKS]
+    for net in sorted(others, key=lambda n: core.extent[n][0]):
+        start, end = core.extent[net]
+        for track in taken:
+            if track[1] + 3.0 < start:
+                track[1] = end
+                core.track_y[net] = track[0]
+                break
+        else:
+            taken.append([y, end])
+            core.track_y[net] = y
+            y -= TRACK + TRACK_SPACE
+    if y + TRACK + TRACK_SPACE - TRACK / 2 < floor + TRACK_SPACE:
+        sys.exit("channel too low for %d tracks" % (len(taken) + 5))
+    core.extent = {}
+
+
+def width(net):
+    return POWER_TRACK if net in POWER else TRACK
+
+
+def route(core):
+    placed = []
+    for net, choices, y, payload in core.terminals:
+        track = core.track_y[net]
+        low, high = min(y, track) - 0.2, max(y, track) + 0.2
+        for x in choices:
+            clash = [p for p in placed
+                     if abs(p[1] - x) < DROP + DROP_SPACE - 0.001
+                     and p[2] < high + DROP_SPACE and low < p[3] + DROP_SPACE
+                     and (p[0] != net or abs(p[1] - x) > 0.001)]
+            if not clash:
+                break
+        else:
+            sys.exit("no room for a drop of %s at y %.2f, x %s, against %s"
+                     % (net, y, choices, clash))
+        placed.append((net, x, low, high))
+        payload(x)
+        core.box("m3", x - DROP / 2, low, x + DROP / 2, high)
+        core.via3(x, track)
+        core.note_extent(net, x)
+
+    # x comes down from the array on metal 5
+    ex, ey = core.x_exit
+    track = core.track_y["x"]
+    core.box("m5", ex - 0.8, track - 0.8, ex + 0.8, ey + 0.8)
+    core.via4(ex, track)
+    core.note_extent("x", ex)
+
+    for net, (start, end) in core.extent.items():
+        half = width(net) / 2
+        y = core.track_y[net]
+        core.box("m4", start - 0.3, y - half, end + 0.3, y + half)
+        if net in PORTS:
+            core.label("m4", net, start, y)
+
+
+# ---------------------------------------------------------------- device rows
+# Each entry is (cell, gate, source, drain), with source on the even
+# stripes. A group is interdigitated by its pattern, with D for a dummy
+# whose every terminal sits on the row's supply.
+OTA_UPPER = [
+    "tie",
+    ("ota_pp",      "vbp", "sp",   "vbp"),
+    ("ota_mb",      "ib",  "vdda", "ib"),
+    ("ota_mb",      "ib",  "vdda", "vbn"),
+    ("ota_mr_half", "ib",  "vdda", "vbc"),
+    ("ota_mr_half", "ib",  "vdda", "vbl"),
+    ("ota_p6",      "o1",  "vdda", "vint"),
+    ("group", "ota_mirror", "ota_mirror",   "DABBAD",
+     {"A": ("mirror", "vdda", "t1"), "B": ("mirror", "vdda", "t2")}),
+    ("group", "ota_casp",   "ota_casp_dum", "DABBAD",
+     {"A": ("vbp", "t1", "mirror"), "B": ("vbp", "t2", "o1")}),
+    ("ota_mt",      "ib",  "vdda", "tail"),
+    "tie",
+    ("group", "ota_pair",   "ota_pair_dum", "DABBAABBAD",
+     {"A": ("x", "tail", "f1"), "B": ("vcmd", "tail", "f2")}),
+]
+
+OTA_LOWER = [
+    "tie",
+    ("ota_nr",      "vbn", "sr",   "vbn"),
+    ("ota_nc",      "vbc", "sc",   "vbc"),
+    ("ota_nl",      "vbl", "vssa", "vbl"),
+    ("ota_nl",      "vbl", "vssa", "vbp"),
+    ("resistor", "ota_rz", "o1",    "zc"),
+    ("resistor", "ota_rp", "vdda",  "sp"),
+    ("resistor", "ota_rr", "sr",    "vssa"),
+    ("resistor", "ota_rc", "sc",    "vssa"),
+    ("resistor", "ota_rs", "sink1", "vssa"),
+    ("resistor", "ota_rs", "sink2", "vssa"),
+    ("ota_n6",      "vbl", "vssa", "vint"),
+    "tie",
+    ("group", "ota_casn",   "ota_casn_dum", "DABBAD",
+     {"A": ("vbc", "f1", "mirror"), "B": ("vbc", "f2", "o1")}),
+    ("group", "ota_sink",   "ota_sink_dum", "DABBAD",
+     {"A": ("vbn", "sink1", "f1"), "B": ("vbn", "sink2", "f2")}),
+]
+
+SWITCH_UPPER = [
+    "tie",
+    ("sw_p1", "sin",  "vdda",  "sinb"),
+    ("sw_p1", "cf",   "vdda",  "cfb"),
+    ("sw_p1", "tst",  "vdda",  "tstb"),
+    ("sw_p6", "cfb",  "vint",  "pbank"),
+    ("sw_p2", "cf",   "vcmd",  "pbank"),
+    ("sw_p2", "tstb", "tramp", "ptest"),
+    ("sw_p1", "tst",  "vcmd",  "ptest"),
+]
+
+SWITCH_LOWER = [
+    "tie",
+    ("sw_n05", "sin",  "vssa",  "sinb"),
+    ("sw_n05", "cf",   "vssa",  "cfb"),
+    ("sw_n05", "tst",  "vssa",  "tstb"),
+    ("sw_n6",  "cf",   "vint",  "pbank"),
+    ("sw_n2",  "cfb",  "vcmd",  "pbank"),
+    ("sw_n2",  "tst",  "tramp", "ptest"),
+    ("sw_n1",  "tstb", "vcmd",  "ptest"),
+]
+
+# Sin, its half-size dummy, S2 and its dummy share the p-well of x
+X_POCKET = [
+    ("sw_n1p5", "sinb", "x",  "x"),
+    ("sw_n3",   "sin",  "in", "x"),
+    ("sw_n4",   "s2",   "m",  "x"),
+    ("sw_n4",   "s2b",  "x",  "x"),
+]
+
+# T-switch: S1 transmission gate, S3 and the control inverters
+TSWITCH_UPPER = [
+    ("sw_p1", "s1",  "vdda", "s1b"),
+    ("sw_p1", "s2",  "vdda", "s2b"),
+    ("sw_p8", "s1b", "vint", "m"),
+]
+
+TSWITCH_LOWER = [
+    ("sw_n05", "s1", "vssa", "s1b"),
+    ("sw_n05", "s2", "vssa", "s2b"),
+    ("sw_n8",  "s1", "vint", "m"),
+    ("sw_n1",  "s3", "m",    "vcmd"),
+]
+
+
+def expand(entries, supply):
+    for entry in entries:
+        if entry == "tie" or entry[0] != "group":
+            yield entry
+            continue
+        _, unit, dummy, order, nets = entry
+        for letter in order:
+            if letter == "D":
+                yield (dummy, supply, supply, supply)
+            else:
+                yield (unit,) + nets[letter]
+
+
+def place_row(core, row, x, entries):
+    for entry in expand(entries, row.net):
+        if entry == "tie":
+            x = tie(row, x)
+        elif entry[0] == "resistor":
+            x = resistor(core, entry[1], x, row, entry[2], entry[3]) + row.gap + 0.4
+        else:
+            x = mos(core, entry[0], x, row, *entry[1:]) + row.gap
+    return x - row.gap
+
+
+def reach(core, entries, supply):
+    """Largest extent of a row's cells from the far-side rail towards the channel."""
+    extent = 0.0
+    for entry in expand(entries, supply):
+        if entry == "tie" or entry[0] == "resistor":
+            continue
+        top = ring(core, entry[0], db.DCplxTrans(), True).center().y
+        extent = max(extent, top - core.bbox(entry[0]).bottom)
+    return extent
+
+
+def span(core, entries, supply):
+    width = 0.0
+    for entry in expand(entries, supply):
+        width += 1.6 + CELL_GAP if entry == "tie" else core.bbox(entry[0]).width() + CELL_GAP
+    return width - CELL_GAP
+
+
+def close_row(core, row, nwell=False):
+    cells = db.DBox()
+    for box in row.cells:
+        cells += box
+    rail(core, row, cells.left, cells.right)
+    if nwell:
+        core.box("nwell", cells.left, cells.bottom, cells.right, cells.top)
+
+
+def segment(core, x, rail_y, supply, entries):
+    """One stretch of the upper row with its own rail; return its right edge."""
+    row = Row(True, rail_y, supply, SWITCH_GAP)
+    x = place_row(core, row, x, entries)
+    close_row(core, row, nwell=supply == "vdda")
+    return x
+
+
+def tswitch(core, x, rail_y):
+    """T-switch devices outside the x pocket, with room to their right."""
+    x = segment(core, x, rail_y, "vdda", ["tie"] + TSWITCH_UPPER) + SEGMENT_GAP
+    return segment(core, x, rail_y, "vssa", ["tie"] + TSWITCH_LOWER)
+
+
+def build():
+    core = Core()
+    start = core.bbox("ota_cc").width() + 4.5
+
+    # OTA NMOS and resistors below the channel, rail at y = 0
+    lower = Row(False, 0.0, "vssa")
+    place_row(core, lower, start, OTA_LOWER)
+    close_row(core, lower)
+
+    # OTA PMOS, the C_F array, the x pocket and the switches above it
+    channel_low = snap(max(b.top for b in lower.cells) + ROW_MARGIN)
+    channel_high = channel_low + CHANNEL_HEIGHT
+    pocket_reach = reach(core, X_POCKET, "vcmd") + 2.43 + 0.5
+    upper_reach = max(reach(core, OTA_UPPER + SWITCH_UPPER + SWITCH_LOWER, "vdda"), pocket_reach)
+    rail_y = snap(channel_high + ROW_MARGIN + upper_reach)
+    upper = Row(True, rail_y, "vdda")
+    x = place_row(core, upper, start, OTA_UPPER)
+    close_row(core, upper, nwell=True)
+
+    x = capacitor_array(core, x + 4.0, channel_high + ROW_MARGIN)
+    x_pocket = Row(True, rail_y, "vcmd", SWITCH_GAP)
+    x = pocket(core, x + 2.0, x_pocket, X_POCKET)
+    close_row(core, x_pocket)
+
+    x = segment(core, x + 5.0, rail_y, "vdda", SWITCH_UPPER) + SEGMENT_GAP
+    x = segment(core, x, rail_y, "vssa", SWITCH_LOWER) + SEGMENT_GAP
+    tswitch(core, x, rail_y)
+
+    compensation(core, 0.0, (channel_low + channel_high) / 2, "zc", "vint")
+    assign_tracks(core, channel_low, channel_high)
+    route(core)
+    return core
+
+
+if __name__ == "__main__":
+    core = build()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    core.layout.write(OUTPUT)
+    box = core.top.dbbox()
+    print("integ_core %.1f x %.1f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
