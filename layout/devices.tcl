@@ -13,7 +13,6 @@ proc device {cell kind overrides} {
     box values 0 0 0 0
     set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $overrides]
     sky130::sky130_fd_pr__${kind}_draw $params
-    save $cell
     gds write $cell.gds
 }
 
@@ -40,10 +39,12 @@ device ota_casn_dum  nfet_01v8            {w 15   l 1   nf 2}
 device ota_n6        nfet_01v8            {w 25   l 2.5 nf 28}
 
 # ---------------------------------------------------------------- OTA, resistors and Cc
-# Snakes of equal segments, so the total length is nx times l.
-device ota_rr        res_high_po_1p41     {l 25.1917 nx 12 snake 1 guard 0}
-device ota_rc        res_high_po_0p35     {l 20.3    nx 10 snake 1 guard 0}
-device ota_rp        res_high_po_0p35     {l 21.5    nx 4  snake 1 guard 0}
+# Magic extracts a snake shorter than nx times l (9.03, 2.99 and 3.77 um
+# here), so the segments are lengthened until the extracted length equals
+# the schematic's 302.3, 203 and 86 um.
+device ota_rr        res_high_po_1p41     {l 25.94   nx 12 snake 1 guard 0}
+device ota_rc        res_high_po_0p35     {l 20.6    nx 10 snake 1 guard 0}
+device ota_rp        res_high_po_0p35     {l 22.44   nx 4  snake 1 guard 0}
 device ota_rs        res_high_po_1p41     {l 14.77   nx 1  guard 0}
 device ota_rz        res_high_po_0p35     {l 1.3     nx 1  guard 0}
 device ota_cc        cap_mim_m3_1         {w 22.67 l 22.67 nx 3 ny 3}

@@ -647,7 +647,8 @@ def close_row(core, row, nwell=False):
     cells = db.DBox()
     for box in row.cells:
         cells += box
-    rail(core, row, cells.left, cells.right)
+    rail(core, row, min([cells.left] + [t - 0.3 for t in row.ties]),
+         max([cells.right] + [t + 0.3 for t in row.ties]))
     if nwell:
         core.box("nwell", cells.left, cells.bottom, cells.right, cells.top)
 
