@@ -1,0 +1,26 @@
+# ============================================================================
+# layout.mk  Drawn integrator core GDS from the kit's device generators
+# ============================================================================
+
+LAYOUT_DEVICES := build/devices
+LAYOUT_GDS     := build/gds/integ_core.gds
+LAYOUT_PDK     ?= $(or $(PDK_ROOT),/opt/pdk)
+LAYOUT_PYTHON  ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_MAGICRC := $(LAYOUT_PDK)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT_GDS)
+
+# Magic's load would pick up a stale cell file of the same name, so the
+# folder is emptied first.
+$(LAYOUT_DEVICES)/.done: layout/devices.tcl
+	rm -rf $(LAYOUT_DEVICES)
+	@mkdir -p build
+	PDK_ROOT=$(LAYOUT_PDK) magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/devices.tcl $(LAYOUT_DEVICES) > build/devices.log 2>&1
+	touch $@
+
+$(LAYOUT_GDS): layout/integ_core.py $(LAYOUT_DEVICES)/.done
+	$(LAYOUT_PYTHON) layout/integ_core.py
+
+layout-plot: $(LAYOUT_GDS)
+	$(LAYOUT_PYTHON) layout/plot.py
