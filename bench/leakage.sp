@@ -10,7 +10,7 @@
 
 * ---------------------------------------------------------------- device under test
 * the pad is left open
-xdut  in vint vcmd vcmd sin s1 s2 s3 vssa vssa ib1 vdda vssa integ_core
+xdut  in vint vcmd vcmd vcmd sin rst_int restore vssa vssa ib1 vdda vssa integ_core
 
 * ---------------------------------------------------------------- measurement
 * V_i and V_f at 10 and 49 us of frame 0 (t0 = 1 us), C_F = 100 fF

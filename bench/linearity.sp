@@ -12,7 +12,7 @@
 .include lib/adc_sampler.spice
 
 * ---------------------------------------------------------------- device under test
-xdut  vdda vssa in vcmd ibias vcmd out sin s1 s2 s3 vssa vssa rst_post vssa vssa
+xdut  vdda vssa in vcmd vcmd ibias vcmd out sin rst_int restore vssa vssa rst_post vssa vssa
 +     bilclamp_analog
 
 * ---------------------------------------------------------------- electrode and levels

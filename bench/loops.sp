@@ -20,16 +20,16 @@ vmid   vmid 0 {0.275*vdd}
 
 * ---------------------------------------------------------------- integrator loops
 * 1: integrate at 100 fF, 2: integrate at 1 pF, 3: reset with S1 and S2 in the loop
-.subckt integ_loop a b ib in vcmd vmid sin s1 s3 cf vdda vssa
+.subckt integ_loop a b ib in vcmd vmid sin rst cf vdda vssa
 xota vcmd x a ib vdda vssa ota_miller
-xnet in x b vcmd vcmd sin s1 s1 s3 cf vssa vdda vssa integ_net
+xnet in x b vcmd vcmd sin rst vssa cf vssa vdda vssa integ_net
 rdc  x b 10g noisy=0
 xcl  b vmid sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends integ_loop
 
-xl1 a1 b1 ib1 in1 vcmd vmid vdda vssa vdda vssa vdda vssa integ_loop
-xl2 a2 b2 ib2 in2 vcmd vmid vdda vssa vdda vdda vdda vssa integ_loop
-xl3 a3 b3 ib3 in3 vcmd vmid vssa vdda vssa vssa vdda vssa integ_loop
+xl1 a1 b1 ib1 in1 vcmd vmid vdda vssa vssa vdda vssa integ_loop
+xl2 a2 b2 ib2 in2 vcmd vmid vdda vssa vdda vdda vssa integ_loop
+xl3 a3 b3 ib3 in3 vcmd vmid vssa vdda vssa vdda vssa integ_loop
 xe1 in1 vcmd electrode celec={max(celec,1f)}
 xe2 in2 vcmd electrode celec={max(celec,1f)}
 xe3 in3 vcmd electrode celec={max(celec,1f)}

@@ -21,7 +21,7 @@ iref   vdda    ibias 10u
 
 * ---------------------------------------------------------------- device under test
 * integrating state: Sin and S3 closed, S1, S2 and both resets open, G = 1
-xdut  vdda vssa in vcmd ibias vcmd out vdda vssa vssa vdda vssa vssa vssa vssa vssa
+xdut  vdda vssa in vcmd vcmd ibias vcmd out vdda vssa vssa vssa vssa vssa vssa vssa
 +     bilclamp_analog
 rdcint xdut.xint.x   xdut.vint  10g noisy=0
 rdcpst xdut.xpost.x2 xdut.vpost 10g noisy=0

@@ -9,7 +9,7 @@
 .include lib/electrode.spice
 
 * ---------------------------------------------------------------- device under test
-xdut  in vint vcmd vcmd sin s1 s2 s3 vssa vssa ib1 vdda vssa integ_core
+xdut  in vint vcmd vcmd vcmd sin rst_int restore vssa vssa ib1 vdda vssa integ_core
 
 * ---------------------------------------------------------------- electrode, no stimulus
 vbath bath 0 0.5

@@ -7,7 +7,7 @@
 .include lib/electrode.spice
 
 * ---------------------------------------------------------------- device under test
-xdut  in vint vcmd vcmd sin s1 s2 s3 cf vssa ib1 vdda vssa integ_core
+xdut  in vint vcmd vcmd vcmd sin rst_int restore cf vssa ib1 vdda vssa integ_core
 
 * ---------------------------------------------------------------- electrode at full scale
 * frames 0 and 1 at 100 fF with +/-300 pA, frames 2 and 3 at 1 pF with +/-3 nA

@@ -4,8 +4,10 @@
 .include ota_miller.spice
 .include integ_net.spice
 
-.subckt integ_core in vint vcmd tramp sin s1 s2 s3 cf tst ib vdda vssa
-xota vcmd x    vint ib vdda vssa ota_miller
-xnet in   x    vint vcmd tramp sin s1 s2 s3 cf tst vdda vssa integ_net
+* vclamp is OTA1's own reference input. The channel top joins it to vcmd, and
+* the restore bench puts its offset source in that join.
+.subckt integ_core in vint vcmd vclamp tramp sin rst_int restore cf tst ib vdda vssa
+xota vclamp x  vint ib vdda vssa ota_miller
+xnet in   x    vint vcmd tramp sin rst_int restore cf tst vdda vssa integ_net
 cwv  vint vssa 20f
 .ends integ_core

@@ -1,10 +1,11 @@
 // ============================================================================
 // sequencer.sv  Frame sequencer for the bilclamp channel
 // ============================================================================
+`timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int FRAME_CYCLES = 50,
-    parameter int GAP_CELLS    = 12
+    parameter int FRAME_CYCLES   = 50,
+    parameter int RESTORE_FRAMES = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -12,9 +13,8 @@ module sequencer #(
     input  logic [1:0] gain,
     input  logic       test,
     output logic       sin,
-    output logic       s1,
-    output logic       s2,
-    output logic       s3,
+    output logic       rst_int,
+    output logic       restore,
     output logic       rst_post,
     output logic       tst_en,
     output logic       samp_i,
@@ -53,22 +53,26 @@ module sequencer #(
         else                cycle <= cycle + 6'd1;
 
     // ------------------------------------------------------------------------
-    // Frame 0 and the latched requests
+    // Restore frames
     // ------------------------------------------------------------------------
 
-    logic started, valid;
+    // frames counts the frame starts since run_n rose, up to the first valid
+    // frame. The restore frames run at 1 pF with no strobes, so the OTA1
+    // offset charge on the pad is absorbed before the first reading.
+    logic [2:0] frames;
+    logic       valid, restoring_next;
+
+    assign valid          = (frames > 3'(RESTORE_FRAMES));
+    assign restoring_next = (frames < 3'(RESTORE_FRAMES));
 
     always_ff @(posedge clk or negedge run_n)
-        if (!run_n) begin
-            started <= 1'b0;
-            valid   <= 1'b0;
-        end else begin
-            started <= 1'b1;
-            if (frame_end) valid <= started;
-        end
+        if (!run_n)                 frames <= '0;
+        else if (frame_end && !valid) frames <= frames + 3'd1;
 
-    // cf is held at 1 pF through frame 0 so that the OTA1 offset charge on
-    // the pad is absorbed on the large capacitor.
+    // ------------------------------------------------------------------------
+    // Requests latched at the frame start
+    // ------------------------------------------------------------------------
+
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
             cf     <= 1'b1;
@@ -76,72 +80,41 @@ module sequencer #(
             gb     <= 1'b0;
             tst_en <= 1'b0;
         end else if (frame_end) begin
-            cf     <= cf_sel | ~started;
+            cf     <= cf_sel | restoring_next;
             ga     <= |gain;
             gb     <= gain[1];
-            tst_en <= test;
+            tst_en <= test & ~restoring_next;
         end
 
     // ------------------------------------------------------------------------
     // Rising-edge phases
     // ------------------------------------------------------------------------
 
-    logic phase;
-
+    // restore holds S2 closed until one cycle into frame 0, after the T-switch
+    // has closed S1, so the summing node is never left floating.
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            phase    <= 1'b0;
+            rst_int  <= 1'b0;
+            restore  <= 1'b1;
             rst_post <= 1'b1;
             samp_i   <= 1'b0;
             samp_f   <= 1'b0;
         end else begin
-            phase    <= frame_end || cycle == 6'd0;
+            rst_int  <= frame_end || cycle == 6'd0;
+            restore  <= restore && cycle != 6'd0;
             rst_post <= frame_end || cycle < 6'd7;
             samp_i   <= valid && cycle == 6'd8;
             samp_f   <= valid && cycle == 6'd47;
         end
 
     // ------------------------------------------------------------------------
-    // Falling-edge phases
+    // Falling-edge phase
     // ------------------------------------------------------------------------
 
-    // restore lasts until the first falling edge after run_n rises. opened
-    // is high for the next clock period and keeps S3 open until S1 closes,
-    // and hold keeps S2 closed until S1 has taken over.
-    logic restore, opened, hold;
-
+    // Sin opens half a cycle before the frame start and closes half a cycle
+    // after the reset ends.
     always_ff @(negedge clk or negedge run_n)
-        if (!run_n) begin
-            sin     <= 1'b1;
-            restore <= 1'b1;
-            opened  <= 1'b0;
-            hold    <= 1'b1;
-        end else begin
-            sin     <= cycle >= 6'd2 && cycle < 6'(LAST);
-            restore <= 1'b0;
-            opened  <= restore;
-            hold    <= restore;
-        end
-
-    // ------------------------------------------------------------------------
-    // T-switch non-overlap
-    // ------------------------------------------------------------------------
-
-    // Each switch opens on phase itself and closes only after the delayed
-    // copy has followed, so both gaps equal the chain delay. The chain is
-    // feed-forward, without a loop. 12 cells keep the gap between 2 and 10 ns
-    // from ff_hot to ss_cold.
-    logic [GAP_CELLS:0] chain;
-
-    assign chain[0] = phase;
-
-    for (genvar i = 0; i < GAP_CELLS; i++) begin : gap
-        (* keep, dont_touch = "true" *)
-        sky130_fd_sc_hd__dlygate4sd3_1 delay (.A(chain[i]), .X(chain[i+1]));
-    end
-
-    assign s1 = phase & chain[GAP_CELLS];
-    assign s2 = s1 | hold;
-    assign s3 = ~(phase | chain[GAP_CELLS] | opened);
+        if (!run_n) sin <= 1'b1;
+        else        sin <= cycle >= 6'd2 && cycle < 6'(LAST);
 
 endmodule

@@ -9,7 +9,7 @@ import re
 import sys
 
 PORTS = ("clk rst_n cf_sel gain_0 gain_1 test "
-         "sin s1 s2 s3 rst_post tst_en samp_i samp_f cf ga gb").split()
+         "sin rst_int restore rst_post tst_en samp_i samp_f cf ga gb").split()
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 

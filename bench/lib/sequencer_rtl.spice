@@ -1,0 +1,36 @@
+* ============================================================================
+* sequencer_rtl.spice  Sequencer RTL co-simulated in Icarus
+* ============================================================================
+* The RTL runs in Icarus through d_cosim. Its outputs enter the analog side
+* through bridges with the edges of a kit buffer, and each block's own
+* control inverters and the line loads of the channel top follow. Outputs
+* change only at clock edges and at rst_n, so ngspice never backs up past the
+* Verilog time.
+
+.subckt sequencer_drive clk rst_n cf_sel gain0 gain1 test sin rst_int restore
++ rst_post tst_en samp_i samp_f cf ga gb vpwr vgnd
+
+ain  [clk rst_n cf_sel gain1 gain0 test] [dclk drst dcfsel dgain1 dgain0 dtest] logic_in
+aseq [dclk drst dcfsel dgain1 dgain0 dtest]
++    [dsin drstint drestore drstpost dtsten dsampi dsampf dcf dga dgb] sequencer_vvp
+aout [dsin drstint drestore drstpost dtsten dsampi dsampf dcf dga dgb]
++    [osin orstint orestore orstpost otsten osampi osampf ocf oga ogb] logic_out
+
+* ---------------------------------------------------------------- output stage
+* 1 kOhm stands for the pull-up and pull-down of a buf_2 driving its line
+rsin  osin     sin      1k
+rrst  orstint  rst_int  1k
+rres  orestore restore  1k
+rrp   orstpost rst_post 1k
+rtst  otsten   tst_en   1k
+rsi   osampi   samp_i   1k
+rsf   osampf   samp_f   1k
+rcf   ocf      cf       1k
+rga   oga      ga       1k
+rgb   ogb      gb       1k
+
+.model sequencer_vvp d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
+.model logic_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+.ends sequencer_drive
