@@ -4,11 +4,11 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff demo plots clean
+.PHONY: all check test signoff demo chain-gates plots clean
 
 all: sequencer
 
-include mk/sequencer.mk
+include $(sort $(wildcard mk/*.mk))
 
 # ---------------------------------------------------------------- tests and sign-off
 check: test signoff
@@ -27,6 +27,10 @@ signoff: sequencer
 # ---------------------------------------------------------------- demonstration
 demo: sequencer
 	signoff sim signoff/bilclamp.toml chain --corner tt
+
+# the chain with the sequencer as transistors at tt, about 70 minutes
+chain-gates: sequencer
+	time signoff sim signoff/bilclamp.toml chain_gates --corner tt
 
 # datasheet plots from the last sign-off run; needs matplotlib
 plots:

@@ -23,7 +23,7 @@ vbath  bath 0 {vbath}
 xel    in bath electrode
 
 * ---------------------------------------------------------------- measurement
-.save i(vdda) i(vddd) v(sin) v(rst_int) v(restore)
+.save i(vdda) i(vddd) v(vdda) v(sin) v(rst_int) v(restore)
 .control
 tran 20n 15u
 meas tran tsin0  when v(sin)=0.5 fall=1 td=3u

@@ -63,11 +63,22 @@ let gain = 1
 let i1 = cf*(vf1 - vi1)/(gain*(tf1 - ti1))
 let i2 = cf*(vf2 - vi2)/(gain*(tf2 - ti2))
 let err = 100*((i2 - i1)/200p - 1)
+
+* the same reading taken from vint at the strobe times, which leaves out the
+* post amplifier, low-pass, follower and sampler
+meas tran wi1 find v(xana.vint) at=$&ti1
+meas tran wi2 find v(xana.vint) at=$&ti2
+meas tran wf1 find v(xana.vint) at=$&tf1
+meas tran wf2 find v(xana.vint) at=$&tf2
+let j1 = -cf*(wf1 - wi1)/(tf1 - ti1)
+let j2 = -cf*(wf2 - wi2)/(tf2 - ti2)
+let errint = 100*((j2 - j1)/200p - 1)
 let standing = (vbathv - vpad)/10g
 let ioffset = 1e12*(i1 - standing)
 let frames = floor((tfirst - tframe0)/50u)
 echo "err_pct = $&err"
 echo "ioffset_pa = $&ioffset"
+echo "vint_err_pct = $&errint"
 echo "pedestal_mv = $&pedestal"
 echo "frames_to_valid = $&frames"
 
