@@ -52,6 +52,11 @@ device ota_cc        cap_mim_m3_1         {w 22.67 l 22.67 nx 3 ny 3}
 # ---------------------------------------------------------------- feedback capacitor unit
 device cf_unit       cap_mim_m3_1         {w 6.92 l 6.92}
 
+# ---------------------------------------------------------------- T-switch gap delays
+# 8 segments give 8 l - 3.25 um when extracted, the schematic's 108 um
+device tsw_rgap      res_high_po_0p35     {l 13.91   nx 8  snake 1 guard 0}
+device tsw_cgap      cap_mim_m3_1         {w 5    l 5}
+
 # ---------------------------------------------------------------- switches and inverters
 device sw_p1         pfet_01v8            {w 1    l 0.15 nf 1}
 device sw_p2         pfet_01v8            {w 2    l 0.15 nf 1}

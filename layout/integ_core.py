@@ -22,7 +22,7 @@ LAYERS = {
     "licon":  (66, 44), "li":    (67, 20), "mcon": (67, 44),
     "m1":     (68, 20), "via1":  (68, 44), "m2":   (69, 20), "via2": (69, 44),
     "m3":     (70, 20), "via3":  (70, 44), "m4":   (71, 20), "via4": (71, 44),
-    "m5":     (72, 20),
+    "m5":     (72, 20), "capm": (89, 44),
 }
 TEXT = {"m4": (71, 5), "m5": (72, 5)}
 
@@ -39,8 +39,8 @@ SWITCH_GAP  = 2.40      # leaves one-finger switches room to move their drops
 SEGMENT_GAP = 3.00      # between an n-well stretch and a p-substrate one
 ROW_MARGIN  = 1.50      # between a row and the channel
 
-PORTS = ["in", "vint", "vcmd", "tramp", "sin", "s1", "s2", "s3", "cf", "tst",
-         "ib", "vdda", "vssa"]
+PORTS = ["in", "vint", "vcmd", "vclamp", "tramp", "sin", "rst_int", "restore",
+         "cf", "tst", "ib", "vdda", "vssa"]
 
 
 def snap(value):
@@ -257,7 +257,7 @@ def resistor(core, name, x, row, a, b):
     ends = core.shapes(name, "li", db.DCplxTrans())
     straight = len(ends) == 2 and abs(ends[0].center().y + ends[1].center().y) < 0.01 \
         and ends[0].center().y * ends[1].center().y < 0
-    angle = 90 if straight else 180
+    angle = 90 if straight else (0 if row.upper else 180)
     turned = local.transformed(db.DCplxTrans(1, angle, False, 0, 0))
     if row.upper:
         y = row.rail - 0.5 - turned.top
@@ -280,6 +280,31 @@ def resistor(core, name, x, row, a, b):
         else:
             core.terminal(net, cy, [cx], payload=lambda x, y=cy: (core.via1(x, y), core.via2(x, y)))
     return box.right
+
+
+# ---------------------------------------------------------------- small MIM capacitors
+def mim(core, name, x, row, top, bottom):
+    """Place a MIM capacitor in a row; return its right edge. Other metal 3
+    keeps 1.2 um from its bottom plate."""
+    local = core.bbox(name)
+    margin = 1.8
+    y = row.rail - 0.5 - local.top if row.upper else row.rail + 0.5 - local.bottom
+    trans = core.place(name, x + margin - local.left, y)
+    box = local.transformed(trans)
+    row.cells.append(box)
+    plate = max(core.shapes(name, "m4", trans), key=lambda m: m.width())
+    capm = core.shapes(name, "capm", trans)[0]
+
+    edge = box.bottom + 0.3 if row.upper else box.top - 0.3
+    choices = [snap(box.center().x + s * k * 0.4) for k in range(0, 20) for s in ((1, -1) if k else (1,))
+               if box.left + 0.3 <= box.center().x + s * k * 0.4 <= box.right - 0.3]
+    core.terminal(bottom, edge, choices, lambda x: None, first=True)
+
+    stub_x = snap(capm.left - 1.6)
+    stub_y = snap(plate.center().y)
+    core.box("m4", stub_x - 0.3, stub_y - 0.3, plate.left + 0.2, stub_y + 0.3)
+    core.terminal(top, stub_y, [stub_x], lambda x, y=stub_y: core.via3(x, y), first=True)
+    return box.right + margin
 
 
 # ---------------------------------------------------------------- compensation capacitor
@@ -533,7 +558,7 @@ OTA_UPPER = [
     ("ota_mt",      "ib",  "vdda", "tail"),
     "tie",
     ("group", "ota_pair",   "ota_pair_dum", "DABBAABBAD",
-     {"A": ("x", "tail", "f1"), "B": ("vcmd", "tail", "f2")}),
+     {"A": ("x", "tail", "fold1"), "B": ("vclamp", "tail", "fold2")}),
 ]
 
 OTA_LOWER = [
@@ -551,9 +576,9 @@ OTA_LOWER = [
     ("ota_n6",      "vbl", "vssa", "vint"),
     "tie",
     ("group", "ota_casn",   "ota_casn_dum", "DABBAD",
-     {"A": ("vbc", "f1", "mirror"), "B": ("vbc", "f2", "o1")}),
+     {"A": ("vbc", "fold1", "mirror"), "B": ("vbc", "fold2", "o1")}),
     ("group", "ota_sink",   "ota_sink_dum", "DABBAD",
-     {"A": ("vbn", "sink1", "f1"), "B": ("vbn", "sink2", "f2")}),
+     {"A": ("vbn", "sink1", "fold1"), "B": ("vbn", "sink2", "fold2")}),
 ]
 
 SWITCH_UPPER = [
@@ -578,26 +603,56 @@ SWITCH_LOWER = [
     ("sw_n1",  "tstb", "vcmd",  "ptest"),
 ]
 
-# Sin, its half-size dummy, S2 and its dummy share the p-well of x
+# Sin and S2 with their half-size dummies share the p-well of x
 X_POCKET = [
     ("sw_n1p5", "sinb", "x",  "x"),
     ("sw_n3",   "sin",  "in", "x"),
     ("sw_n4",   "s2",   "m",  "x"),
-    ("sw_n4",   "s2b",  "x",  "x"),
+    ("sw_n2",   "s2b",  "x",  "x"),
 ]
 
-# T-switch: S1 transmission gate, S3 and the control inverters
+# T-switch: non-overlap generator, S1 transmission gate and S3. Two RC
+# delays (rb to da, d1b to db) set the gaps.
 TSWITCH_UPPER = [
-    ("sw_p1", "s1",  "vdda", "s1b"),
-    ("sw_p1", "s2",  "vdda", "s2b"),
-    ("sw_p8", "s1b", "vint", "m"),
+    ("sw_p1", "rst_int", "vdda", "rb"),
+    ("sw_p1", "da",      "vdda", "d1"),
+    ("sw_p1", "d1",      "vdda", "d1b"),
+    ("sw_p1", "db",      "vdda", "d2"),
+    ("sw_p2", "rst_int", "vdda", "c1"),
+    ("sw_p2", "d1",      "c1",   "s3"),
+    ("sw_p2", "d1",      "vdda", "e1"),
+    ("sw_p2", "d2",      "e1",   "s1b"),
+    ("sw_p2", "s1b",     "vdda", "s1"),
+    ("sw_p2", "rst_int", "vdda", "f1"),
+    ("sw_p2", "d1",      "vdda", "f1"),
+    ("sw_p2", "restore", "f1",   "s2b"),
+    ("sw_p1", "s2b",     "vdda", "s2"),
+    ("sw_p8", "s1b",     "vint", "m"),
 ]
 
 TSWITCH_LOWER = [
-    ("sw_n05", "s1", "vssa", "s1b"),
-    ("sw_n05", "s2", "vssa", "s2b"),
-    ("sw_n8",  "s1", "vint", "m"),
-    ("sw_n1",  "s3", "m",    "vcmd"),
+    ("sw_n05", "rst_int", "vssa", "rb"),
+    ("sw_n05", "da",      "vssa", "d1"),
+    ("sw_n05", "d1",      "vssa", "d1b"),
+    ("sw_n05", "db",      "vssa", "d2"),
+    ("sw_n05", "rst_int", "vssa", "s3"),
+    ("sw_n05", "d1",      "vssa", "s3"),
+    ("sw_n05", "d1",      "vssa", "s1b"),
+    ("sw_n05", "d2",      "vssa", "s1b"),
+    ("sw_n1",  "s1b",     "vssa", "s1"),
+    ("sw_n1",  "rst_int", "f2",   "s2b"),
+    ("sw_n1",  "d1",      "vssa", "f2"),
+    ("sw_n05", "restore", "vssa", "s2b"),
+    ("sw_n05", "s2b",     "vssa", "s2"),
+    ("sw_n8",  "s1",      "vint", "m"),
+    ("sw_n1",  "s3",      "m",    "vcmd"),
+]
+
+TSWITCH_DELAYS = [
+    ("resistor", "tsw_rgap", "rb",  "da"),
+    ("mim",      "tsw_cgap", "da",  "vssa"),
+    ("resistor", "tsw_rgap", "d1b", "db"),
+    ("mim",      "tsw_cgap", "db",  "vssa"),
 ]
 
 
@@ -620,6 +675,8 @@ def place_row(core, row, x, entries):
             x = tie(row, x)
         elif entry[0] == "resistor":
             x = resistor(core, entry[1], x, row, entry[2], entry[3]) + row.gap + 0.4
+        elif entry[0] == "mim":
+            x = mim(core, entry[1], x, row, entry[2], entry[3]) + row.gap
         else:
             x = mos(core, entry[0], x, row, *entry[1:]) + row.gap
     return x - row.gap
@@ -636,19 +693,13 @@ def reach(core, entries, supply):
     return extent
 
 
-def span(core, entries, supply):
-    width = 0.0
-    for entry in expand(entries, supply):
-        width += 1.6 + CELL_GAP if entry == "tie" else core.bbox(entry[0]).width() + CELL_GAP
-    return width - CELL_GAP
-
-
 def close_row(core, row, nwell=False):
     cells = db.DBox()
     for box in row.cells:
         cells += box
-    rail(core, row, min([cells.left] + [t - 0.3 for t in row.ties]),
-         max([cells.right] + [t + 0.3 for t in row.ties]))
+    if row.rings:
+        rail(core, row, min([cells.left] + [t - 0.3 for t in row.ties]),
+             max([cells.right] + [t + 0.3 for t in row.ties]))
     if nwell:
         core.box("nwell", cells.left, cells.bottom, cells.right, cells.top)
 
@@ -662,9 +713,10 @@ def segment(core, x, rail_y, supply, entries):
 
 
 def tswitch(core, x, rail_y):
-    """T-switch devices outside the x pocket, with room to their right."""
+    """T-switch devices outside the x pocket; S2 and its dummy are in the pocket."""
     x = segment(core, x, rail_y, "vdda", ["tie"] + TSWITCH_UPPER) + SEGMENT_GAP
-    return segment(core, x, rail_y, "vssa", ["tie"] + TSWITCH_LOWER)
+    x = segment(core, x, rail_y, "vssa", ["tie"] + TSWITCH_LOWER) + SEGMENT_GAP
+    return segment(core, x, rail_y, "vssa", TSWITCH_DELAYS)
 
 
 def build():
