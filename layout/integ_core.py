@@ -459,7 +459,7 @@ def pocket(core, x, row, devices):
 
 
 # ---------------------------------------------------------------- channel
-CHANNEL_HEIGHT = 36.0
+CHANNEL_HEIGHT = 40.0     # first pass; the second fits the tracks
 TOP_TRACKS     = ["x", "vcmd", "vint", "vdda", "pbank", "ptest"]
 BOTTOM_TRACKS  = ["vssa"]
 POWER          = ["vdda", "vssa"]
@@ -480,7 +480,6 @@ def assign_tracks(core, low, high):
     for net in reversed(BOTTOM_TRACKS):
         core.track_y[net] = y_power
         y_power += POWER_TRACK + TRACK_SPACE
-    floor = y_power - POWER_TRACK / 2 + TRACK / 2
     taken = []
     others = [n for n in core.extent if n not in TOP_TRACKS + BOTTOM_TRACKS]
     for net in sorted(others, key=lambda n: core.extent[n][0]):
@@ -494,8 +493,11 @@ def assign_tracks(core, low, high):
             taken.append([y, end])
             core.track_y[net] = y
             y -= TRACK + TRACK_SPACE
-    if y + TRACK + TRACK_SPACE - TRACK / 2 < floor + TRACK_SPACE:
-        sys.exit("channel too low for %d tracks" % (len(taken) + 5))
+    power_top = max(core.track_y[n] + width(n) / 2 for n in BOTTOM_TRACKS)
+    signal_bottom = min(core.track_y[n] - width(n) / 2 for n in core.track_y if n not in BOTTOM_TRACKS)
+    if signal_bottom - power_top < TRACK_SPACE:
+        sys.exit("channel too low for %d tracks" % (len(taken) + len(TOP_TRACKS)))
+    core.channel_used = high - low - (signal_bottom - power_top) + TRACK_SPACE
     core.extent = {}
 
 
@@ -719,7 +721,7 @@ def tswitch(core, x, rail_y):
     return segment(core, x, rail_y, "vssa", TSWITCH_DELAYS)
 
 
-def build():
+def build(channel_height=CHANNEL_HEIGHT):
     core = Core()
     start = core.bbox("ota_cc").width() + 4.5
 
@@ -730,7 +732,7 @@ def build():
 
     # OTA PMOS, the C_F array, the x pocket and the switches above it
     channel_low = snap(max(b.top for b in lower.cells) + ROW_MARGIN)
-    channel_high = channel_low + CHANNEL_HEIGHT
+    channel_high = channel_low + channel_height
     pocket_reach = reach(core, X_POCKET, "vcmd") + 2.43 + 0.5
     upper_reach = max(reach(core, OTA_UPPER + SWITCH_UPPER + SWITCH_LOWER, "vdda"), pocket_reach)
     rail_y = snap(channel_high + ROW_MARGIN + upper_reach)
@@ -754,7 +756,7 @@ def build():
 
 
 if __name__ == "__main__":
-    core = build()
+    core = build(snap(build().channel_used + 0.5))
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     core.layout.write(OUTPUT)
     box = core.top.dbbox()
