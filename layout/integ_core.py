@@ -278,7 +278,15 @@ def resistor(core, name, x, row, a, b):
                        if pad.left + 0.2 <= cx + s * k * 0.4 <= pad.right - 0.2]
             core.terminal(net, cy, choices, payload=lambda x, y=cy: (core.via1(x, y), core.via2(x, y)))
         else:
-            core.terminal(net, cy, [cx], payload=lambda x, y=cy: (core.via1(x, y), core.via2(x, y)))
+            # a short metal 2 jog lets the drop move outwards
+            side = -1 if net == a else 1
+
+            def jog(x, cx=cx, y=cy):
+                core.via1(cx, y)
+                core.box("m2", min(cx, x) - 0.13, y - 0.16, max(cx, x) + 0.13, y + 0.16)
+                core.via2(x, y)
+
+            core.terminal(net, cy, [cx + side * k * 0.4 for k in range(0, 4)], payload=jog)
     return box.right
 
 
@@ -714,11 +722,12 @@ def segment(core, x, rail_y, supply, entries):
     return x
 
 
-def tswitch(core, x, rail_y):
-    """T-switch devices outside the x pocket; S2 and its dummy are in the pocket."""
-    x = segment(core, x, rail_y, "vdda", ["tie"] + TSWITCH_UPPER) + SEGMENT_GAP
-    x = segment(core, x, rail_y, "vssa", ["tie"] + TSWITCH_LOWER) + SEGMENT_GAP
-    return segment(core, x, rail_y, "vssa", TSWITCH_DELAYS)
+def tswitch(core, x, rail_y, lower, x_lower):
+    """T-switch devices outside the x pocket, PMOS above and NMOS below the
+    channel; S2 and its dummy are in the pocket."""
+    lower.gap = SWITCH_GAP
+    place_row(core, lower, x_lower, ["tie"] + TSWITCH_LOWER + TSWITCH_DELAYS)
+    return segment(core, x, rail_y, "vdda", ["tie"] + TSWITCH_UPPER)
 
 
 def build(channel_height=CHANNEL_HEIGHT):
@@ -727,8 +736,7 @@ def build(channel_height=CHANNEL_HEIGHT):
 
     # OTA NMOS and resistors below the channel, rail at y = 0
     lower = Row(False, 0.0, "vssa")
-    place_row(core, lower, start, OTA_LOWER)
-    close_row(core, lower)
+    x_lower = place_row(core, lower, start, OTA_LOWER) + 3.0
 
     # OTA PMOS, the C_F array, the x pocket and the switches above it
     channel_low = snap(max(b.top for b in lower.cells) + ROW_MARGIN)
@@ -747,7 +755,8 @@ def build(channel_height=CHANNEL_HEIGHT):
 
     x = segment(core, x + 5.0, rail_y, "vdda", SWITCH_UPPER) + SEGMENT_GAP
     x = segment(core, x, rail_y, "vssa", SWITCH_LOWER) + SEGMENT_GAP
-    tswitch(core, x, rail_y)
+    tswitch(core, x, rail_y, lower, x_lower)
+    close_row(core, lower)
 
     compensation(core, 0.0, (channel_low + channel_high) / 2, "zc", "vint")
     assign_tracks(core, channel_low, channel_high)
