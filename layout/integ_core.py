@@ -393,7 +393,7 @@ def capacitor_array(core, x, y):
             if unit != "D":
                 low = cy - 3.0 if i == 1 else cy - py / 2 - 0.3
                 high = cy + 3.0 if i == 4 else cy + py / 2 + 0.3
-                core.box("m4", cx + strap_x - 1.0, low, cx + strap_x + 1.0, high)
+                core.box("m4", cx + strap_x - 0.3, low, cx + strap_x + 0.3, high)
 
     # x bars between the inner rows
     for i in range(1, 4):
@@ -468,7 +468,7 @@ def pocket(core, x, row, devices):
 
 # ---------------------------------------------------------------- channel
 CHANNEL_HEIGHT = 40.0     # first pass; the second fits the tracks
-TOP_TRACKS     = ["x", "vcmd", "vint", "vdda", "pbank", "ptest"]
+TOP_TRACKS     = ["x", "vcmd", "vdda", "vint", "pbank", "ptest"]
 BOTTOM_TRACKS  = ["vssa"]
 POWER          = ["vdda", "vssa"]
 
