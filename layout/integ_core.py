@@ -1,11 +1,6 @@
 # ============================================================================
 # integ_core.py  Drawn integrator core, placement and wiring
 # ============================================================================
-# The devices are the kit generator's cells from layout/devices.tcl. Devices
-# sit in two rows, PMOS above and NMOS below a channel of horizontal metal 4
-# tracks, one track a net. Every terminal reaches its track by one vertical
-# metal 3 drop. The C_F array sits above the channel between the OTA and the
-# switches, so the summing node x stays on metal 4 and metal 5.
 
 import os
 import sys
@@ -24,7 +19,7 @@ LAYERS = {
     "m3":     (70, 20), "via3":  (70, 44), "m4":   (71, 20), "via4": (71, 44),
     "m5":     (72, 20), "capm": (89, 44),
 }
-TEXT = {"m4": (71, 5), "m5": (72, 5)}
+TEXT = {"m4": (71, 5)}
 
 # ---------------------------------------------------------------- wiring rules
 GRID        = 0.005
@@ -56,7 +51,6 @@ class Core:
         self.text = {name: self.layout.layer(*spec) for name, spec in TEXT.items()}
         self.cells = {}
         self.terminals = []     # (net, x choices, y, payload)
-        self.drops = []         # (net, box)
         self.extent = {}        # net -> [xmin, xmax] on its track
         self.track_y = {}
 
@@ -467,6 +461,10 @@ def pocket(core, x, row, devices):
 
 
 # ---------------------------------------------------------------- channel
+# Rows of kit cells lie above and below a channel of metal 4 tracks, one a
+# net, and every terminal reaches its track by one metal 3 drop. x is the top
+# track, next to the PMOS input pair and the C_F array, with vcmd and vdda
+# between it and vint.
 CHANNEL_HEIGHT = 40.0     # first pass; the second fits the tracks
 TOP_TRACKS     = ["x", "vcmd", "vdda", "vint", "pbank", "ptest"]
 BOTTOM_TRACKS  = ["vssa"]

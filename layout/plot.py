@@ -45,8 +45,10 @@ def main(source=SOURCE, target=TARGET):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, int(1600 * box.height() / box.width() * 1.1))
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    view.save_image(target, 1600, 400)
+    view.save_image(target, 1600, height)
     print("wrote", target)
 
 
