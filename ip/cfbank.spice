@@ -42,7 +42,4 @@ xtrp tramp tstb ptest vdda sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58  as=0.58 
 xtpn vcmd tstb ptest vssa sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xtpp vcmd tst  ptest vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- wire load estimates
-cwb  pbank vssa 8f
-cwt  ptest vssa 3f
 .ends cfbank

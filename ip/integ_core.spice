@@ -9,5 +9,4 @@
 .subckt integ_core in vint vcmd vclamp tramp sin rst_int restore cf tst ib vdda vssa
 xota vclamp x  vint ib vdda vssa ota_miller
 xnet in   x    vint vcmd tramp sin rst_int restore cf tst vdda vssa integ_net
-cwv  vint vssa 20f
 .ends integ_core

@@ -24,6 +24,4 @@ xsid x    sinb x    vcmd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * here because the kit's parasitic pw2dn diode stops ngspice transients with
 * vcmd at 0.7 V.
 
-* ---------------------------------------------------------------- wire load estimates
-cwx  x    vssa 10f
 .ends integ_net

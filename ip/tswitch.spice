@@ -73,8 +73,4 @@ xs2d x    s2b  x    vcmd sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58 
 * ---------------------------------------------------------------- S3, m to vcmd
 xs3  m    s3   vcmd vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- wire load estimates
-cwm  m    vssa 3f
-cwa  da   vssa 2f
-cwb  db   vssa 2f
 .ends tswitch
