@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test signoff demo chain-gates plots clean
 
-all: sequencer
+all: sequencer layout
 
 include $(sort $(wildcard mk/*.mk))
 
@@ -16,7 +16,7 @@ check: test signoff
 test:
 	python3 -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \

@@ -8,7 +8,7 @@
 * how a vcmd change is made. Either way frames 0 to 2 after the last release
 * restore at 1 pF, frame 3 reads no stimulus and frame 4 a +200 pA step.
 .param vcmd=0.3 vcmd0={vcmd} vbath=0.5 tbase=0
-.option reltol=1e-5
+.option reltol=1e-4
 .include ../ip/channel.spice
 .include lib/sequencer_rtl.spice
 .include lib/chain_bench.spice

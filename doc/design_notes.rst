@@ -2,8 +2,11 @@
 bilclamp design notes
 ==============================
 
-Each entry is a failure met while the first cut of the channel was built,
-with its cause and the fix now in the design. Figures are from the schematic.
+Each entry is a failure met while the channel was built, with its cause and
+the fix now in the design. Sections 1 to 3 come from the first cut, sections
+4 and 5 from closing the corners and drawing the integrator core. Figures are
+from the schematic unless an entry says that they come from the extracted
+core.
 
 1  Integrator OTA
 =================
@@ -118,10 +121,10 @@ with its cause and the fix now in the design. Figures are from the schematic.
   finished a chain run after 30 minutes, so that run was stopped. Only
   reltol = 1e-5 kept 50-cycle frames every time (the sequencer alone at all
   three corners, the whole channel at tt). The whole-channel benches
-  therefore run at reltol = 1e-5 with cshunt = 1 fF and the 0.2 ns clock, and
-  a run takes about 40 minutes. The chain bench checks the start of frame 2
-  against its stimulus, so a wrong sequence fails the run. The switch
-  controls of the block benches keep 1 kOhm and 2 ns edges.
+  therefore ran at reltol = 1e-5 with cshunt = 1 fF and the 0.2 ns clock, and
+  a run took about 40 minutes. The chain and restore benches now co-simulate
+  the sequencer's RTL instead (4.1). The sequencer as transistors keeps these
+  settings in the power bench and in ``make chain-gates``.
 
 3.7  Numerical error of the CDS current
   At default tolerances the chain bench read the zero-input current as
@@ -134,8 +137,8 @@ with its cause and the fix now in the design. Figures are from the schematic.
 3.8  Non-overlap gap at ff_hot
   Eight dlygate4sd3 cells gave only 2.24 ns of S1/S3 gap at ff_hot, because
   the kit's SPICE cells carry no wiring parasitics and run faster than the
-  timing library says. The chain has 12 cells, which gives 3.3 ns at ff_hot
-  and 4.6 ns at tt.
+  timing library says. Twelve cells gave 3.3 ns at ff_hot. The delay cells
+  were later removed, and the T-switch makes its own gaps (4.2).
 
 3.9  Low-power cell picked by synthesis
   Yosys mapped the s2 OR gate to lpflow_inputiso1p. The lpflow and probe
@@ -155,6 +158,70 @@ with its cause and the fix now in the design. Figures are from the schematic.
   low. The pad leaves restore at vcmd, 8 mV above the OTA1 balance, and
   47 pF times 8 mV is 376 fC, while vint can fall only about 0.3 V from
   vcmd = 0.3 V, which is 300 fC at 1 pF. Offsets within about 6 mV, 7 sigma
-  of the measured 0.8 mV, are absorbed in frame 0. A second frame at 1 pF,
-  as the second reading of the architecture suggested, is still to be added
-  to the sequencer.
+  of the measured 0.8 mV, are absorbed in frame 0. The restore now runs over
+  three frames at 1 pF (4.3).
+
+4  Sequencing and restore
+=========================
+
+4.1  Whole-channel run time
+  A chain run with the synthesised sequencer as transistors took about
+  40 minutes at the reltol = 1e-5 that its flip-flops need, so a sign-off
+  run took 45 minutes on 8 cores. The sequencer is now synchronous with every
+  output registered, and the chain and restore benches run its RTL in Icarus
+  through d_cosim. Its outputs enter the analog side through bridges with
+  0.2 ns edges and 1 kOhm, the line loads of the channel top and each block's
+  own control inverters. A chain run of five frames takes 35 s on the
+  schematic. Icarus starts every register unknown, so the benches give rst_n
+  a falling edge at 10 ns, before which the bridges hold every control low.
+
+4.2  End-of-reset order and the OTA1 offset
+  The generator first closed S3 one gap before S1 and S2 opened, so that M
+  never floated while they released their charge. With -8 mV between vcmd
+  and OTA1's reference, X sits 8 mV below vcmd, and S3 pulled M and X
+  through the closed S2 toward vcmd faster than the reset loop could follow.
+  X was left 3 mV high when S2 opened, about 12 fC, and vint stepped 100 mV
+  down in the first valid frame at 100 fF (tt, vcmd 0.3 V). The +200 pA step
+  read -3.5% at tt and -9.5% at ff_hot. S2 now opens first, while S1 still
+  holds M at vint, S3 closes one gap later and S1 opens one gap after that.
+  M is held by a closed switch whenever another one releases its charge, and
+  S3 never acts on X. The offset then costs under 0.2% of the reading
+  (restore bench, ff_hot). With M held, about half of S2's charge goes to X,
+  so its dummy is half size again. The pedestal of the first valid frame fell
+  from 12.0 to 5.1 mV at tt and from 18.5 to 7.6 mV at ff_hot (chain bench,
+  vcmd 0.3 V).
+
+4.3  Restore frames
+  After rst_n the pad leaves the restore state at vcmd, and OTA1 moves it to
+  its own balance. At the specification's 8 mV of offset that is 376 fC,
+  which one frame at 1 pF cannot take at vcmd 0.3 V (3.11). The sequencer
+  holds C_F at 1 pF and gives no strobes for three frames. The restore bench
+  runs -8, 0 and +8 mV at both vcmd and a vcmd step from 0.7 to 0.3 V made
+  under rst_n. Every case reads its first valid frame, frame 3, and leaves
+  vint at least 149 mV inside 0.13 to 0.90 V at the end of frame 2.
+
+4.4  Frame memory of the integrating loop
+  The first chain runs read the +200 pA step -0.39% (tt) to -0.94% (ff_hot),
+  while the analog path with bench controls read -1.5% and -2.2%. The
+  co-simulated chain reads -1.39% and -2.11%, within 0.1% of the bench
+  controls, so the two now agree. A chain variant with one restore frame in
+  place of three read the same -2.10% at ff_hot, which rules out the restore
+  as the cause, and the old chain, with the sequencer as transistors, the
+  reversed switch order and cshunt on every node, was not run again to find
+  which of these moved its figure. The chain now also prints vint_err_pct,
+  the same reading taken from vint at the strobe times, which holds the
+  integrating loop's term without the post amplifier, low-pass, follower and
+  sampler. It reads -0.58% (ss_cold) to -1.51% (ff_hot) at vcmd 0.3 V and up
+  to -1.67% at ff_hot and vcmd 0.7 V, under the 1.7% of the loop term. The
+  second frame of the step reads +0.51% at ff_hot, so the first-frame figure
+  is the memory of the loop and not a gain error. OTA1 at 6.5 uA with Cc
+  raised to 9.8 pF brought the worst figure to -1.35% and held the sampled
+  noise, but OTA1 alone with 5.5 pF then kept only 28 degrees at ss_cold, so
+  that change was not kept.
+
+4.5  Tolerance of the whole-channel benches
+  With the sequencer co-simulated, the CDS current at reltol = 1e-4 is within
+  0.01 pA of a run at 1e-5 (chain, tt), and 1e-3 moves the zero-input current
+  by 0.7 pA. The chain and restore benches run at 1e-4, which takes a third of
+  the time on the extracted core.
+

@@ -8,9 +8,10 @@ vdda   vdda    0 {vdd}
 vssa   vssa    0 0
 vcmds  vcmdsrc 0 {vcmd}
 rcmd   vcmdsrc vcmd 100
-iref   vdda    ibias 10u
-* outputs that feed no block here draw from vdda
-xbias  ibias ib1 vdda vdda vmid vdda vssa bias
+* OTA1's bias sink and the post amplifier's reference come from the bench,
+* so the core can be simulated alone
+iib1   ib1     vssa 5u
+vmid   vmid    0 {0.275*vdd}
 
 * ---------------------------------------------------------------- next stage
 * post-amplifier input at G = 10, 1 pF to its virtual ground
