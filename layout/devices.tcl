@@ -38,7 +38,7 @@ device ota_casn      nfet_01v8            {w 15   l 1   nf 2}
 device ota_casn_dum  nfet_01v8            {w 15   l 1   nf 2}
 device ota_n6        nfet_01v8            {w 25   l 2.5 nf 28}
 
-# ---------------------------------------------------------------- OTA, resistors and Cc
+# ---------------------------------------------------------------- OTA, resistors
 # Magic extracts a snake shorter than nx times l (9.03, 2.99 and 3.77 um
 # here), so the segments are lengthened until the extracted length equals
 # the schematic's 302.3, 203 and 86 um.
@@ -47,10 +47,6 @@ device ota_rc        res_high_po_0p35     {l 20.6    nx 10 snake 1 guard 0}
 device ota_rp        res_high_po_0p35     {l 22.44   nx 4  snake 1 guard 0}
 device ota_rs        res_high_po_1p41     {l 14.77   nx 1  guard 0}
 device ota_rz        res_high_po_0p35     {l 1.3     nx 1  guard 0}
-device ota_cc        cap_mim_m3_1         {w 22.67 l 22.67 nx 3 ny 3}
-
-# ---------------------------------------------------------------- feedback capacitor unit
-device cf_unit       cap_mim_m3_1         {w 6.92 l 6.92}
 
 # ---------------------------------------------------------------- T-switch gap delays
 # 8 segments give 8 l - 3.25 um when extracted, the schematic's 108 um

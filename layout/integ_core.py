@@ -16,8 +16,7 @@ LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "tap":  (65, 44), "nsdm": (93, 44),
     "licon":  (66, 44), "li":    (67, 20), "mcon": (67, 44),
     "m1":     (68, 20), "via1":  (68, 44), "m2":   (69, 20), "via2": (69, 44),
-    "m3":     (70, 20), "via3":  (70, 44), "m4":   (71, 20), "via4": (71, 44),
-    "m5":     (72, 20), "capm": (89, 44),
+    "m3":     (70, 20), "via3":  (70, 44), "m4":   (71, 20), "capm": (89, 44),
 }
 TEXT = {"m4": (71, 5)}
 
@@ -83,11 +82,6 @@ class Core:
     def via3(self, x, y):
         self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
-    def via4(self, x, y):
-        self.box("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-        self.box("m4", x - 0.65, y - 0.65, x + 0.65, y + 0.65)
-        self.box("m5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
-
     def label(self, layer, net, x, y):
         self.top.shapes(self.text[layer]).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
 
@@ -129,7 +123,6 @@ class Core:
         self.extent[net] = [min(low, x), max(high, x)]
 
 
-core = Core()
 # ---------------------------------------------------------------- transistors
 def ring(core, name, trans, far_top):
     rings = sorted(core.shapes(name, "li", trans), key=lambda b: b.center().y)
@@ -309,36 +302,112 @@ def mim(core, name, x, row, top, bottom):
     return box.right + margin
 
 
+# ---------------------------------------------------------------- MIM units
+# The kit's generator covers the whole top plate with metal 4, which Magic
+# extracts as metal 4 over the bottom plate: 4.8 fF across a 100 fF unit.
+# These units reach the top plate through one short row of cuts at an edge
+# instead, under a strap no wider than the cuts need.
+MIM_ENCLOSURE = 0.20    # metal 3 around the top plate
+MIM_TAB       = 1.20    # metal 3 right of the top plate, for the bottom cuts
+PAD_INSET     = 0.40    # tab edge to bottom cut centre
+CUT           = 0.20
+CUT_PITCH     = 0.40
+CUT_INSET     = 0.24    # top plate edge to cut centre (capm.4)
+COVER         = 0.165   # metal 4 half width over a cut (m4.3)
+WIRE          = 0.30    # metal 4 on the top plate nets
+
+
+def mim_unit(core, name, side, bottom_cuts=True, tied=False):
+    """Own MIM cell: top plate centred on the origin, three cuts at its top
+    edge; three bottom plate cuts on a tab to the right; a tied unit has
+    both plates joined."""
+    cell = core.layout.create_cell(name)
+    core.cells[name] = cell
+    half = side / 2
+    edge = half + MIM_ENCLOSURE
+    tab = half + MIM_TAB if bottom_cuts else edge
+    shapes = [("capm", -half, -half, half, half), ("m3", -edge, -edge, tab, edge)]
+
+    # top plate cuts and strap
+    top_y = half - CUT_INSET
+    reach = CUT_PITCH + COVER
+    for k in (-1, 0, 1):
+        shapes.append(("via3", k * CUT_PITCH - CUT / 2, top_y - CUT / 2, k * CUT_PITCH + CUT / 2, top_y + CUT / 2))
+    shapes.append(("m4", -reach, top_y - COVER, reach, top_y + COVER))
+
+    # bottom plate cuts and pad
+    pad_x = half + MIM_TAB - PAD_INSET
+    if bottom_cuts:
+        for k in (-1, 0, 1):
+            shapes.append(("via3", pad_x - CUT / 2, k * CUT_PITCH - CUT / 2, pad_x + CUT / 2, k * CUT_PITCH + CUT / 2))
+        shapes.append(("m4", pad_x - COVER, -reach, pad_x + COVER, reach))
+    if tied:
+        shapes.append(("m4", 0, top_y - COVER, pad_x + COVER, top_y + COVER))
+        shapes.append(("m4", pad_x - COVER, 0, pad_x + COVER, top_y + COVER))
+
+    for layer, x1, y1, x2, y2 in shapes:
+        cell.shapes(core.layer[layer]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+    return cell
+
+
 # ---------------------------------------------------------------- compensation capacitor
+# 3 x 3 units of 22.67 um. Each row shares one metal 3 bottom plate, joined
+# to the others by a vint link at the right. The lower two rows reach their
+# top plates from the gap between them, the top row from above, so a zc bar
+# runs beside vint metal 3 only where it must.
+CC_SIDE       = 22.67
+CC_PITCH      = 24.17   # top plates 1.5 um apart over shared metal 3
+CC_WIDE_GAP   = 3.30    # metal 3 rows apart where a zc bar runs
+CC_NARROW_GAP = 1.20    # capm.2b
+CC_LINK       = 1.00
+CC_ZC_LINE    = 2.40    # link edge to the zc spine
+
+
+def compensation_width():
+    edge = CC_SIDE / 2 + MIM_ENCLOSURE
+    return 2 * edge + 2 * CC_PITCH + CC_ZC_LINE + 1.0
+
+
 def compensation(core, x, y_center, top_net, bottom_net):
-    """Cc array at the left end; return its right edge."""
-    name = "ota_cc"
-    local = core.bbox(name)
-    trans = core.place(name, x - local.left, y_center - local.center().y)
-    box = local.transformed(trans)
-    plates = core.shapes(name, "m4", trans)
-    links = [m for m in plates if m.width() < 0.6 and m.top >= box.top - 0.01]
-    strips = [m for m in plates if m.width() < 0.6 and m.height() > box.height() - 0.01]
-    links = [m for m in links if m not in strips]
-    line_top = snap(box.right + 1.2)
-    line_bottom = snap(box.right + 2.2)
+    """Cc array with its left edge at x; return its right edge."""
+    mim_unit(core, "cc_unit", CC_SIDE, bottom_cuts=False)
+    half = CC_SIDE / 2
+    edge = half + MIM_ENCLOSURE
+    bar_gap = CC_WIDE_GAP / 2
+    rows = [0.0, 2 * edge + CC_WIDE_GAP]
+    rows.append(rows[1] + 2 * edge + CC_NARROW_GAP)
+    bars = [(rows[0] + rows[1]) / 2, rows[2] + edge + bar_gap]
+    shift = y_center - (rows[0] - edge + bars[1] + WIRE / 2) / 2
+    rows = [snap(r + shift) for r in rows]
+    bars = [snap(b + shift) for b in bars]
+    columns = [snap(x + edge + k * CC_PITCH) for k in range(3)]
+    link_left = columns[-1] + edge
+    link_x = snap(link_left + CC_LINK / 2)
+    line_x = snap(link_left + CC_ZC_LINE)
+    top_y = half - CUT_INSET
 
-    # top plates up to a bar above the array
-    bar = box.top + 0.6
-    for link in links:
-        core.box("m4", link.left, link.top - 0.2, link.right, bar + 0.6)
-    core.box("m4", min(l.left for l in links), bar, line_top + 0.3, bar + 0.6)
-    y = snap(bar + 0.3)
-    core.terminal(top_net, y, [line_top], lambda x, y=y: core.via3(x, y), first=True)
+    for row, cy in enumerate(rows):
+        flipped = row == 1
+        bar = bars[0] if row < 2 else bars[1]
+        for cx in columns:
+            core.top.insert(db.DCellInstArray(core.cells["cc_unit"].cell_index(),
+                                              db.DCplxTrans(1, 0, flipped, cx, cy)))
+            strap = cy - top_y if flipped else cy + top_y
+            core.box("m4", cx - WIRE / 2, strap, cx + WIRE / 2, bar)
+        core.box("m3", columns[0] - edge, cy - edge, link_left + CC_LINK, cy + edge)
 
-    # bottom plates down to a bar below the array
-    bar = box.bottom - 0.6
-    for strip in strips:
-        core.box("m4", strip.left, bar - 0.6, strip.right, strip.bottom + 0.2)
-    core.box("m4", min(s.left for s in strips), bar - 0.6, line_bottom + 0.3, bar)
-    y = snap(bar - 0.3)
-    core.terminal(bottom_net, y, [line_bottom], lambda x, y=y: core.via3(x, y), first=True)
-    return line_bottom + 1.0
+    # bottom plates: link on metal 3, which is also the vint drop
+    core.box("m3", link_left, rows[0] - edge, link_left + CC_LINK, rows[2] + edge)
+    core.terminal(bottom_net, snap(rows[1]), [link_x], lambda x: None, first=True)
+
+    # top plates: bars over the link to a metal 3 spine, which crosses the tracks
+    for bar in bars:
+        core.box("m4", columns[0] - WIRE / 2, bar - WIRE / 2, line_x + 0.2, bar + WIRE / 2)
+        core.box("m4", line_x - 0.2, bar - 0.2, line_x + 0.2, bar + 0.2)
+        core.via3(line_x, bar)
+    core.box("m3", line_x - DROP / 2, bars[0] - 0.2, line_x + DROP / 2, bars[1] + 0.2)
+    core.terminal(top_net, bars[0], [line_x], lambda x: None, first=True)
+    return line_x + 1.0
 
 
 # ---------------------------------------------------------------- feedback capacitor array
@@ -352,19 +421,26 @@ PATTERN = ["DBBD",
 UNIT_NET   = {"F": "vint", "B": "pbank", "T": "ptest", "D": "vdda"}
 LINE_SLOT  = {"vdda": 0, "pbank": 1, "vint": 2, "ptest": 3}
 UNIT_PITCH = (14.0, 9.32)
+CF_SIDE    = 6.92
+
+# x runs on metal 4 bars in the gap of inner rows 1 and 2 and in that of
+# rows 3 and 4, each row turned to face its bar, so that every unit, fixed,
+# switched or test, has one bar along one edge and the same parasitic. A
+# spine beside the vdda lines of the left dummy column joins the bars and
+# goes down to the x track.
+X_BAR_ROWS = (1, 3)
 
 
 def capacitor_array(core, x, y):
     """Place the array with its lower-left unit edge at (x, y); return its right edge."""
-    name = "cf_unit"
-    local = core.bbox(name)
+    mim_unit(core, "cf_unit", CF_SIDE)
+    mim_unit(core, "cf_dummy", CF_SIDE, tied=True)
+    local = core.bbox("cf_unit")
     px, py = UNIT_PITCH
     x0 = snap(x - local.left)
     y0 = snap(y - local.bottom)
-    plate = core.shapes(name, "m4", db.DCplxTrans())
-    top_plate = max(plate, key=lambda m: m.width())
-    strip = min(plate, key=lambda m: m.width())
-    strap_x = snap(top_plate.center().x)
+    top_y = CF_SIDE / 2 - CUT_INSET
+    pad_x = CF_SIDE / 2 + MIM_TAB - PAD_INSET
     lines = {}
 
     def kind(i, j):
@@ -372,36 +448,38 @@ def capacitor_array(core, x, y):
             return PATTERN[i - 1][j - 1]
         return "D"
 
+    def bar_y(i):
+        low = i if i in X_BAR_ROWS else i - 1
+        return snap(y0 + (low + 0.5) * py)
+
     for i in range(6):
+        flipped = 0 < i < 5 and i not in X_BAR_ROWS
         for j in range(6):
             cx, cy = x0 + j * px, y0 + i * py
-            core.place(name, cx, cy)
             unit = kind(i, j)
+            name = "cf_dummy" if unit == "D" else "cf_unit"
+            core.top.insert(db.DCellInstArray(core.cells[name].cell_index(),
+                                              db.DCplxTrans(1, 0, flipped, cx, cy)))
             net = UNIT_NET[unit]
             line_x = snap(cx + local.right + 0.65 + LINE_SLOT[net] * 0.8)
-            if unit == "D":
-                core.box("m4", cx + top_plate.right - 0.2, cy - 0.5, cx + strip.left + 0.2, cy + 0.5)
-            core.box("m4", cx + strip.left, cy - 0.3, line_x + 0.2, cy + 0.3)
+            core.box("m4", cx + pad_x - COVER, cy - 0.3, line_x + 0.2, cy + 0.3)
             core.via3(line_x, cy)
             lines[line_x] = (net, max(lines.get(line_x, (net, cy))[1], cy))
             if unit != "D":
-                low = cy - 3.0 if i == 1 else cy - py / 2 - 0.3
-                high = cy + 3.0 if i == 4 else cy + py / 2 + 0.3
-                core.box("m4", cx + strap_x - 0.3, low, cx + strap_x + 0.3, high)
-
-    # x bars between the inner rows
-    for i in range(1, 4):
-        gy = y0 + (i + 0.5) * py
-        core.box("m4", x0 + px + strap_x - 1.0, gy - 0.3, x0 + 4 * px + strap_x + 1.0, gy + 0.3)
+                strap = cy - top_y if flipped else cy + top_y
+                core.box("m4", cx - WIRE / 2, strap, cx + WIRE / 2, bar_y(i))
 
     for line_x, (net, top) in lines.items():
         core.terminal(net, top, [line_x], lambda x, y=top: None, first=True)
 
-    # x leaves on metal 5 over the bottom dummy row
-    exit_x = snap(x0 + 2 * px + strap_x)
-    exit_y = snap(y0 + 1.5 * py)
-    core.via4(exit_x, exit_y)
-    core.x_exit = (exit_x, exit_y)
+    # x bars and spine
+    spine_x = snap(x0 + local.right + 0.65 + 2 * 0.8)
+    right = x0 + 4 * px + local.right
+    for i in X_BAR_ROWS:
+        y_bar = bar_y(i)
+        core.box("m4", spine_x - WIRE / 2, y_bar - WIRE / 2, right, y_bar + WIRE / 2)
+    core.box("m4", spine_x - WIRE / 2, y, spine_x + WIRE / 2, bar_y(X_BAR_ROWS[-1]) + WIRE / 2)
+    core.x_exit = (spine_x, snap(y))
     return x0 + 5 * px + local.right + 0.65 + 4 * 0.8
 
 
@@ -532,11 +610,10 @@ def route(core):
         core.via3(x, track)
         core.note_extent(net, x)
 
-    # x comes down from the array on metal 5
+    # x spine down from the array
     ex, ey = core.x_exit
     track = core.track_y["x"]
-    core.box("m5", ex - 0.8, track - 0.8, ex + 0.8, ey + 0.8)
-    core.via4(ex, track)
+    core.box("m4", ex - WIRE / 2, track, ex + WIRE / 2, ey)
     core.note_extent("x", ex)
 
     for net, (start, end) in core.extent.items():
@@ -730,7 +807,7 @@ def tswitch(core, x, rail_y, lower, x_lower):
 
 def build(channel_height=CHANNEL_HEIGHT):
     core = Core()
-    start = core.bbox("ota_cc").width() + 4.5
+    start = compensation_width() + 4.5
 
     # OTA NMOS and resistors below the channel, rail at y = 0
     lower = Row(False, 0.0, "vssa")
