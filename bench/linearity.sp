@@ -6,6 +6,9 @@
 * Each frame's strobed samples are written as a record for the best-fit
 * line of the post script. C_F 100 fF, G = 1.
 .param vcmd=0.3
+* reltol = 1e-4 reads the record within 0.1 mV of a run at 1e-5, where
+* ngspice's default doubled the inl figure
+.option reltol=1e-4
 .include ../ip/channel.spice
 .include lib/analog_bench.spice
 .include lib/electrode.spice
@@ -31,7 +34,7 @@ iin   bath in pwl(0 -300p
 * record <frame> <input A> <t_i s> <V_i V> <t_f s> <V_f V>
 .save v(samp_i) v(samp_f) v(hold_i) v(hold_f)
 .control
-tran 5n 401u
+tran 50n 401u
 foreach frame 1 2 3 4 5 6 7
   let strobe = $frame + 1
   meas tran ti when v(samp_i)=0.2 fall=$&strobe

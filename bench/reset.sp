@@ -3,6 +3,7 @@
 * reset.sp  Integrator reset error after a full-scale frame
 * ============================================================================
 .param vcmd=0.3
+.option reltol=1e-4
 .include lib/integ_bench.spice
 .include lib/electrode.spice
 
@@ -31,7 +32,7 @@ rcf   cfsrc cf 1k
 .meas tran vcm4  find v(vcmd) at={t0+202u-5n}
 .meas tran vm_min_v min v(xdut.xnet.xtsw.m) from={t0} to={t0+202u}
 
-.tran 5n {t0+202u}
+.tran 20n {t0+202u}
 .save v(vint) v(vcmd) v(xdut.xnet.xtsw.m)
 
 .meas tran err_mv param='1000*abs(vint1 - vcm1)'

@@ -5,6 +5,7 @@
 * Frame 0 runs without the ramp and frame 1 with it, so the electrode's
 * standing current and the pedestal cancel in the difference.
 .param vcmd=0.3
+.option reltol=1e-4
 .include lib/integ_bench.spice
 .include lib/electrode.spice
 
@@ -26,7 +27,7 @@ rramp rampsrc tramp 1k
 * V_i and V_f at 10 and 49 us of each frame (t0 = 1 us)
 .save v(vint)
 .control
-tran 5n 100.5u
+tran 50n 100.5u
 meas tran vi0 find v(vint) at=11u
 meas tran vf0 find v(vint) at=50u
 meas tran vi1 find v(vint) at=61u
