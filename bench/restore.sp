@@ -30,16 +30,18 @@ xel    in bath electrode
 iin    bath in pwl(0 0 {tbase+205u} 0 {tbase+205u+tedge} 200p)
 
 * ---------------------------------------------------------------- C_F at this corner
-xcref  cref vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-vcref  cref 0 pwl(0 0 1u 1)
+* read at the driven bottom plate, as in the chain bench
+xcref  cref crefb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+vcref  cref  0 pwl(0 0 1u 1)
+vcrefb crefb 0 0
 
 * ---------------------------------------------------------------- measurement
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(rst_int) v(rst_n) i(vcref)
+.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(rst_int) v(rst_n) i(vcrefb)
 + v(xana.vint)
 .tran 50n {tstop}
 .control
 run
-meas tran cunit    find i(vcref) at=0.5u
+meas tran cunit    find i(vcrefb) at=0.5u
 meas tran trelease when v(rst_n)=0.9 rise=last
 meas tran tframe0  when v(rst_int)=0.5 rise=1 td=$&trelease
 meas tran tframe4  when v(rst_int)=0.5 rise=5 td=$&trelease
@@ -71,7 +73,7 @@ if low < high
 end
 
 * G = 1, C_F at its value at this corner
-let cf = -cunit/1e6
+let cf = cunit/1e6
 let i1 = cf*(vf1 - vi1)/(tf1 - ti1)
 let i2 = cf*(vf2 - vi2)/(tf2 - ti2)
 let err = 100*((i2 - i1)/200p - 1)

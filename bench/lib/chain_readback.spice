@@ -18,16 +18,19 @@ xel    in bath electrode
 iin    bath in pwl(0 0 205u 0 {205u+tedge} 200p)
 
 * ---------------------------------------------------------------- C_F at this corner
-* one unit of the C_F bank, charged by a 1 V/us ramp
-xcref  cref vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-vcref  cref 0 pwl(0 0 1u 1)
+* One unit of the C_F bank, charged by a 1 V/us ramp. Its current is read at
+* the driven bottom plate, so a shunt capacitance that an option adds to the
+* top plate is not counted.
+xcref  cref crefb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+vcref  cref  0 pwl(0 0 1u 1)
+vcrefb crefb 0 0
 
 * ---------------------------------------------------------------- measurement
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(rst_int) i(vcref) v(out) v(bath)
+.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(rst_int) i(vcrefb) v(out) v(bath)
 + v(xana.vint) v(vcmd) v(in)
 .control
 tran 50n 254.5u
-meas tran cunit   find i(vcref) at=0.5u
+meas tran cunit   find i(vcrefb) at=0.5u
 meas tran vref    find v(vcmd) at=150u
 meas tran vpad    find v(in) at=150u
 meas tran vbathv  find v(bath) at=150u
@@ -58,7 +61,7 @@ meas tran vafter  find v(xana.vint) at=$&tafter
 let pedestal = 1000*(vafter - vbefore)
 
 * G = 1, C_F at its value at this corner
-let cf = -cunit/1e6
+let cf = cunit/1e6
 let gain = 1
 let i1 = cf*(vf1 - vi1)/(gain*(tf1 - ti1))
 let i2 = cf*(vf2 - vi2)/(gain*(tf2 - ti2))
