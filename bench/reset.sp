@@ -1,6 +1,6 @@
 * bilclamp reset bench
 * ============================================================================
-* reset.sp  Integrator reset error after a full-scale frame
+* reset.sp  Reset error after a full-scale frame, T-switch gaps
 * ============================================================================
 .param vcmd=0.3
 .option reltol=1e-4
@@ -32,11 +32,24 @@ rcf   cfsrc cf 1k
 .meas tran vcm4  find v(vcmd) at={t0+202u-5n}
 .meas tran vm_min_v min v(xdut.xnet.xtsw.m) from={t0} to={t0+202u}
 
+* gaps at half supply around the reset of frame 1: S3 opens before S1
+* closes, and at the end S2 opens, then S3 closes, then S1 opens
+.meas tran tstart trig v(xdut.xnet.xtsw.s3) val={vdd/2} fall=1 td={t0+49u}
++                 targ v(xdut.xnet.xtsw.s1) val={vdd/2} rise=1 td={t0+49u}
+.meas tran tend1  trig v(xdut.xnet.xtsw.s2) val={vdd/2} fall=1 td={t0+51u}
++                 targ v(xdut.xnet.xtsw.s3) val={vdd/2} rise=1 td={t0+51u}
+.meas tran tend2  trig v(xdut.xnet.xtsw.s3) val={vdd/2} rise=1 td={t0+51u}
++                 targ v(xdut.xnet.xtsw.s1) val={vdd/2} fall=1 td={t0+51u}
+
 .tran 20n {t0+202u}
-.save v(vint) v(vcmd) v(xdut.xnet.xtsw.m)
+.save v(vint) v(vcmd) v(xdut.xnet.xtsw.m) v(xdut.xnet.xtsw.s1) v(xdut.xnet.xtsw.s2)
++ v(xdut.xnet.xtsw.s3)
 
 .meas tran err_mv param='1000*abs(vint1 - vcm1)'
 .meas tran err_mv param='1000*abs(vint2 - vcm2)'
 .meas tran err_mv param='1000*abs(vint3 - vcm3)'
 .meas tran err_mv param='1000*abs(vint4 - vcm4)'
+.meas tran gap_ns param='1e9*tstart'
+.meas tran gap_ns param='1e9*tend1'
+.meas tran gap_ns param='1e9*tend2'
 .end
