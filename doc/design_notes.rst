@@ -204,24 +204,91 @@ core.
   The first chain runs read the +200 pA step -0.39% (tt) to -0.94% (ff_hot),
   while the analog path with bench controls read -1.5% and -2.2%. The
   co-simulated chain reads -1.39% and -2.11%, within 0.1% of the bench
-  controls, so the two now agree. A chain variant with one restore frame in
-  place of three read the same -2.10% at ff_hot, which rules out the restore
-  as the cause, and the old chain, with the sequencer as transistors, the
-  reversed switch order and cshunt on every node, was not run again to find
-  which of these moved its figure. The chain now also prints vint_err_pct,
-  the same reading taken from vint at the strobe times, which holds the
-  integrating loop's term without the post amplifier, low-pass, follower and
-  sampler. It reads -0.58% (ss_cold) to -1.51% (ff_hot) at vcmd 0.3 V and up
-  to -1.67% at ff_hot and vcmd 0.7 V, under the 1.7% of the loop term. The
-  second frame of the step reads +0.51% at ff_hot, so the first-frame figure
-  is the memory of the loop and not a gain error. OTA1 at 6.5 uA with Cc
-  raised to 9.8 pF brought the worst figure to -1.35% and held the sampled
-  noise, but OTA1 alone with 5.5 pF then kept only 28 degrees at ss_cold, so
-  that change was not kept.
+  controls. The sequencer as transistors (``make chain-gates``) read the
+  same circuit -0.40% at tt, and its C_F reference unit read 100.97 fF
+  against 99.97 fF in the co-simulated run. The benches that run the kit's
+  cells set cshunt = 1 fF on every node, and that included the top plate of
+  the reference unit, so C_F was taken 1% high and every reading came out 1%
+  high. The reference is now read at its driven bottom plate, where no shunt
+  reaches it.
+  The chain also prints vint_err_pct, the same reading taken from vint at
+  the strobe times, which holds the integrating loop's term without the post
+  amplifier, low-pass, follower and sampler. On the schematic it reads
+  -0.58% (ss_cold) to -1.51% (ff_hot) at vcmd 0.3 V and -1.67% at ff_hot and
+  vcmd 0.7 V, under the 1.7% of the loop term. The second frame of the step
+  reads +0.51% there, so the first-frame figure is the loop's memory of the
+  frame before, not a gain error. OTA1 at 6.5 uA with Cc raised to 9.8 pF
+  brought the worst figure to -1.35% and held the sampled noise, but OTA1
+  alone with 5.5 pF then kept only 28 degrees at ss_cold, so that change was
+  not kept.
 
-4.5  Tolerance of the whole-channel benches
+4.5  A second generator
+  A generator that closed S3 first, opened S2 one gap later and clocked S2's
+  dummy from s2 through its own inverter read a smaller pedestal on the
+  schematic (3.4 against 7.6 mV at ff_hot, vcmd 0.3 V), but with -8 mV of
+  OTA1 offset it read the +200 pA step -8.8% at ff_hot, against -2.1% with
+  the order of 4.2, because S3 again pulls on X through the closed S2. The
+  order of 4.2 was kept.
+
+4.6  Leakage bench blind to a large leak
+  With S3's source on vssa, the planted fault, S2 leaks so much that vint
+  reaches a rail before V_i at ff_hot. V_i then equals V_f, and the leakage
+  figure read 0.003 pA, a pass. The bench now takes the slope from 1 us
+  after Sin closes to the moment vint leaves 0.13 to 0.90 V whenever it
+  does, and the fault reads 73 pA to 18.6 nA on the schematic.
+
+4.7  Tolerance of the whole-channel benches
   With the sequencer co-simulated, the CDS current at reltol = 1e-4 is within
   0.01 pA of a run at 1e-5 (chain, tt), and 1e-3 moves the zero-input current
   by 0.7 pA. The chain and restore benches run at 1e-4, which takes a third of
   the time on the extracted core.
+
+4.8  Tolerance and print step of the block benches
+  The block benches ran at ngspice's default reltol with a 5 ns print step,
+  which also caps the time step. On the extracted core a linearity run took
+  500 s, and its inl figure was 0.57% against 0.30% in a run at reltol =
+  1e-5. At reltol = 1e-4 with a 50 ns print step it reads 0.30% in 37 s.
+  The linearity, testcap, leakage and reset benches now run at reltol =
+  1e-4, with print steps of 50 ns (20 ns in reset). Their figures moved by
+  under 0.01% (testcap) and 0.002 mV (reset) against the old settings.
+
+5  Layout of the integrator core
+================================
+
+5.1  Rules met while drawing
+  Straight resistors already carry contacts on their ends, and a second set
+  5 nm off broke ct.1 and ct.2, so metal is now added only to ends that have
+  none. A gate via pad 0.03 um proud toward the stripe ends broke m1.2, and
+  gate vias now use a pad turned sideways. The far gate pad of a
+  one-finger switch fell below the metal 1 area rule and is joined to its
+  neighbour by a bar. A 0.5 um metal 2 strap on a 0.5 um device ran into the
+  gate's via pad, so narrow devices get 0.32 um straps. Lines must keep
+  0.4 um from wide metal 3 and 1.2 um from a MIM bottom plate, which set the
+  line offset and the array pitch. The n-tap of the pocket's ring was first
+  centred on the wrong band.
+
+5.2  LVS
+  The rail ties first sat outside the metal 1 rails and left the switch
+  wells floating. Magic extracts a resistor snake shorter than its segments
+  add up to, by 3 to 9 um for the kinds used, so the segments are drawn
+  longer until the extracted lengths equal the schematic's. A stale cell
+  file, reloaded under a new drawing, made a poly loop, so the device script
+  no longer saves cell files and its make target empties its folder first.
+  The OTA's fold nodes and the T-switch's own nodes f1 and f2 first shared
+  one track, and the OTA's are now fold1 and fold2. The schematics of the
+  drawn core carried estimated wire loads, which signoff refuses to match,
+  and these were removed once the layout's own parasitics were simulated.
+  A metal 4 spine of zc, the Miller capacitor's plate, first crossed the vint
+  track and shorted Cc, and it is now on metal 3.
+
+5.3  Parasitic capacitance across C_F
+  The kit generator covers each MIM unit's top plate with one metal 4 box,
+  and Magic counts that box as metal 4 over metal 3, 4.8 fF a unit. The
+  extraction then gave 5.7 fF from X to vint across the fixed C_F unit,
+  against the 2 fF of the gain budget, and 425 fF across Cc. The chain
+  bench on that extraction read the +200 pA step -6.7% at tt. The script now
+  draws its own MIM unit, with three top-plate contacts at one edge under the
+  narrowest metal 4 strap that the rules allow, and X runs on metal 4 bars
+  beside the units. X to vint fell to 0.67 fF, X to the switched units to
+  0.55 fF a unit, and Cc's parasitic to 8.5 fF, and the chain read -2.0%.
 
