@@ -47,11 +47,16 @@ let irn = 1e12*sqrt(2)*inoise_total
 echo "irn_pa = $&irn"
 set row = "$&irn"
 
-* OTA1 noise folded into the two samples, from the wideband noise at vint
-* (5 kHz to 20 MHz) over the CDS interval of 39 us at C_F = 100 fF
+* OTA1 noise folded into the CDS samples, from the wideband noise at vint
+* (5 kHz to 20 MHz) over the CDS interval of 39 us at C_F = 100 fF. The two
+* samples of a frame lie 38 us apart, far beyond the loop time constant, and
+* a reset separates the frames, so every sample is taken as independent. A
+* reading then carries twice the variance of one sample, spread evenly up
+* to half the 20 kHz frame rate, and 100 Hz to 5 kHz holds 49% of it.
 noise v(xdut.vint) iin dec 20 5k 20meg
 setplot noise4
-let folded = 1e12*100f*onoise_total/39u
+let share = (5k - 100)/10k
+let folded = 1e12*100f*onoise_total*sqrt(2*share)/39u
 let sampled = sqrt($row^2 + folded^2)
 echo "irn_folded_pa = $&folded"
 echo "irn_sampled_pa = $&sampled"
