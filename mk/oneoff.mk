@@ -1,0 +1,70 @@
+# ============================================================================
+# oneoff.mk  Recorded one-off runs that stay outside CI
+# ============================================================================
+
+ONEOFF_DIR     := build/oneoff
+ONEOFF_CONFIG  := oneoff/bilclamp_oneoff.toml
+ONEOFF_SIM     := signoff sim -j 1
+ONEOFF_FIGURES := python3 scripts/run_figures.py
+
+CROSSINGS        := fast_hot_low_supply slow_cold_high_supply
+CROSSING_BENCHES := ota post offset reset testcap leakage loops noise linearity power
+
+FULLSCALE_FIGURES := itotal_pos_pa,itotal_neg_pa,izero_pa,icds_pos_pa,icds_neg_pa,err_pos_pct,err_neg_pct,vmid_v,vpost_release_mv,vpost_pos_mv,vpost_neg_mv,vint_min_v,vint_max_v,vlpf_min_v,vlpf_max_v,out_min_v,out_max_v,range_misses
+BATH_FIGURES      := err_pct,ioffset_pa,pedestal_mv,frames_to_valid
+TRANSIENT_FIGURES :=
+
+.PHONY: fullscale bath-vssa transient-noise crossings
+
+# Each target keeps the output of signoff in NAME.log and the figures of every
+# run in NAME.txt. A run that ngspice voids still leaves both files, and the
+# target then fails. $(1) is the name, $(2) the variable that lists figures.
+oneoff_record = cat $(ONEOFF_DIR)/$(1).log; \
+	$(ONEOFF_FIGURES) $(ONEOFF_DIR)/$(1) $(if $($(2)),--figures $($(2))) \
+	  > $(ONEOFF_DIR)/$(1).txt || status=1; \
+	cat $(ONEOFF_DIR)/$(1).txt; exit $$status
+
+# ---------------------------------------------------------------- full scale, G = 5 and 10
+fullscale: sequencer
+	@mkdir -p $(ONEOFF_DIR)
+	@status=0; \
+	$(ONEOFF_SIM) $(ONEOFF_CONFIG) fullscale --corner ss_cold --at gain=5,10 --at vcmd=0.3,0.7 \
+	  --out $(ONEOFF_DIR)/fullscale > $(ONEOFF_DIR)/fullscale.log 2>&1 || status=1; \
+	$(call oneoff_record,fullscale,FULLSCALE_FIGURES)
+
+# ---------------------------------------------------------------- bath at vssa
+bath-vssa: sequencer
+	@mkdir -p $(ONEOFF_DIR)
+	@status=0; \
+	$(ONEOFF_SIM) signoff/bilclamp.toml chain --corner tt --at vbath=0,0.5 --at vcmd=0.3,0.7 \
+	  --out $(ONEOFF_DIR)/bath_vssa > $(ONEOFF_DIR)/bath_vssa.log 2>&1 || status=1; \
+	$(call oneoff_record,bath_vssa,BATH_FIGURES)
+
+# ---------------------------------------------------------------- seeded transient noise
+transient-noise: sequencer
+	@mkdir -p $(ONEOFF_DIR)
+	@status=0; \
+	$(ONEOFF_SIM) $(ONEOFF_CONFIG) noise noise_transient --corner tt \
+	  --at vcmd=0.3,0.7 --out $(ONEOFF_DIR)/transient_noise > $(ONEOFF_DIR)/transient_noise.log 2>&1 || status=1; \
+	$(call oneoff_record,transient_noise,TRANSIENT_FIGURES)
+
+# ---------------------------------------------------------------- crossings of the ranges
+# The clamp offset keeps its 40-run mismatch set, which costs a few minutes.
+# The test readback runs without its mismatch row.
+crossing_options_testcap := --samples 0
+
+crossings: sequencer
+	@mkdir -p $(ONEOFF_DIR)/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    case $$bench in testcap) options="$(crossing_options_testcap)" ;; *) options="" ;; esac; \
+	    out=$(ONEOFF_DIR)/crossings/$$corner.$$bench; \
+	    echo "== $$bench at $$corner, $$(date -u +%H:%M:%S)"; \
+	    $(ONEOFF_SIM) $(ONEOFF_CONFIG) $$bench --corner $$corner $$options --out $$out \
+	      > $$out.log 2>&1 || status=1; \
+	    cat $$out.log; \
+	    $(ONEOFF_FIGURES) $$out > $$out.txt || status=1; \
+	  done; \
+	done > $(ONEOFF_DIR)/crossings.log 2>&1; \
+	cat $(ONEOFF_DIR)/crossings.log; \
+	cat $(ONEOFF_DIR)/crossings/*.txt > $(ONEOFF_DIR)/crossings.txt; exit $$status
