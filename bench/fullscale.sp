@@ -55,7 +55,7 @@ xcref cref vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 vcref cref 0 pwl(0 0 1u 1)
 
 * ---------------------------------------------------------------- measurement
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) i(vcref) v(in) v(bath)
+.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) i(vcref) v(in)
 + v(xdut.vint) v(xdut.vpost) v(xdut.vmid) v(xdut.vlpf) v(out)
 .control
 tran 5n 201u

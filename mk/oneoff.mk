@@ -8,17 +8,17 @@ ONEOFF_SIM     := signoff sim -j 1
 ONEOFF_FIGURES := python3 scripts/run_figures.py
 
 CROSSINGS        := fast_hot_low_supply slow_cold_high_supply
-CROSSING_BENCHES := ota post offset reset testcap leakage loops noise linearity power
+CROSSING_BENCHES := ota post offset reset testcap leakage loops noise linearity power chain
 
 FULLSCALE_FIGURES := itotal_pos_pa,itotal_neg_pa,izero_pa,icds_pos_pa,icds_neg_pa,err_pos_pct,err_neg_pct,vmid_v,vpost_release_mv,vpost_pos_mv,vpost_neg_mv,vint_min_v,vint_max_v,vlpf_min_v,vlpf_max_v,out_min_v,out_max_v,range_misses
 BATH_FIGURES      := err_pct,ioffset_pa,pedestal_mv,frames_to_valid
-TRANSIENT_FIGURES :=
 
 .PHONY: fullscale bath-vssa transient-noise crossings
 
 # Each target keeps the output of signoff in NAME.log and the figures of every
 # run in NAME.txt. A run that ngspice voids still leaves both files, and the
-# target then fails. $(1) is the name, $(2) the variable that lists figures.
+# target then fails. $(1) is the name, $(2) the variable that lists figures,
+# all of them when it is empty.
 oneoff_record = cat $(ONEOFF_DIR)/$(1).log; \
 	$(ONEOFF_FIGURES) $(ONEOFF_DIR)/$(1) $(if $($(2)),--figures $($(2))) \
 	  > $(ONEOFF_DIR)/$(1).txt || status=1; \
@@ -46,7 +46,7 @@ transient-noise: sequencer
 	@status=0; \
 	$(ONEOFF_SIM) $(ONEOFF_CONFIG) noise noise_transient --corner tt \
 	  --at vcmd=0.3,0.7 --out $(ONEOFF_DIR)/transient_noise > $(ONEOFF_DIR)/transient_noise.log 2>&1 || status=1; \
-	$(call oneoff_record,transient_noise,TRANSIENT_FIGURES)
+	$(call oneoff_record,transient_noise,)
 
 # ---------------------------------------------------------------- crossings of the ranges
 # The clamp offset keeps its 40-run mismatch set, which costs a few minutes.
@@ -60,8 +60,9 @@ crossings: sequencer
 	    case $$bench in testcap) options="$(crossing_options_testcap)" ;; *) options="" ;; esac; \
 	    out=$(ONEOFF_DIR)/crossings/$$corner.$$bench; \
 	    echo "== $$bench at $$corner, $$(date -u +%H:%M:%S)"; \
-	    $(ONEOFF_SIM) $(ONEOFF_CONFIG) $$bench --corner $$corner $$options --out $$out \
-	      > $$out.log 2>&1 || status=1; \
+	    rc=0; $(ONEOFF_SIM) $(ONEOFF_CONFIG) $$bench --corner $$corner $$options --out $$out \
+	      > $$out.log 2>&1 || rc=$$?; \
+	    [ $$rc -eq 0 ] || { status=1; echo "signoff sim exit status $$rc" >> $$out.log; }; \
 	    cat $$out.log; \
 	    $(ONEOFF_FIGURES) $$out > $$out.txt || status=1; \
 	  done; \
