@@ -81,9 +81,10 @@ The channel top ``bilclamp_channel`` in ``ip/channel.spice`` has these pins.
 3.1  Frame
 ----------
 
-A frame is 50 clock cycles. The sequencer drives the switches as listed
-below, in microseconds from the frame start. S1 and S3 are separated by a
-chain of 12 kit delay cells, which gives 3.3 ns at ff_hot and 4.6 ns at tt.
+A frame is 50 clock cycles. The sequencer is synchronous, with every output
+registered, and drives the switches as listed below, in microseconds from
+the frame start. sin is registered on the falling clock edge and the other
+outputs on the rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -96,14 +97,10 @@ chain of 12 kit delay cells, which gives 3.3 ns at ff_hot and 4.6 ns at tt.
      - Sin, pad to X
      - 2.5
      - 49.5
-   * - s1, s2
-     - S1 (vint to M), S2 (M to X)
+   * - rst_int
+     - S1 (vint to M) and S2 (M to X), after the T-switch's gaps
      - 0.0
      - 2.0
-   * - s3
-     - S3 (M to vcmd)
-     - 2.0 plus the gap
-     - 0.0 less the gap
    * - rst_post
      - post-amplifier reset
      - 0.0
@@ -119,18 +116,30 @@ chain of 12 kit delay cells, which gives 3.3 ns at ff_hot and 4.6 ns at tt.
 
 cf_sel, gain and test are latched at each frame start.
 
-3.2  Restore state and the first frame
----------------------------------------
+3.2  T-switch sequence
+----------------------
 
-While rst_n is low, Sin, S2 and S3 are closed and S1 is open, so vcmd charges
-the pad and X directly. After rst_n rises, a two-stage synchroniser releases
-the sequencer, Sin and S3 open on the next falling clock edge, and S1 closes
-at the start of frame 0. Frame 0 runs with C_F forced to 1 pF, so the charge
-that the OTA1 offset leaves on the 47 pF pad is absorbed without railing
-vint, and it gives no strobes. Frame 1 is the first valid frame. One frame
-at 1 pF absorbs about 300 fC at vcmd 0.3 V, which is 6 mV of OTA1 offset on
-the pad. The offset sigma is 0.8 mV, but an offset of -8 mV rails vint
-through frame 0 and spoils the following frames (see section 7).
+The T-switch makes s1, s2 and s3 from rst_int and restore with two RC delays
+of a poly resistor and a MIM capacitor, so its gaps follow the res and cap
+corners. When rst_int rises, S3 opens and S1 and S2 close one gap later.
+When it falls, S2 opens first while S1 still holds M at vint, S3 closes one
+gap later, and S1 opens one gap after that. Node M is held by a closed
+switch whenever another switch releases its charge, and S3 never pulls on X
+through a closed S2, where X sits at vcmd plus the OTA1 offset. The reset
+bench prints the three gaps, which a row holds between 2 and 10 ns.
+
+3.3  Restore
+------------
+
+While rst_n is low, the sequencer holds restore high and rst_int low, so
+Sin, S2 and S3 are closed and S1 is open, and vcmd charges the pad and X
+directly. After rst_n rises, a two-stage synchroniser releases the
+sequencer, Sin opens on the next falling clock edge and frame 0 starts on
+the rising edge after it. restore falls one cycle into frame 0, once S1 has
+closed. Frames 0 to 2 run with C_F held at 1 pF and give no strobes, so the
+charge that OTA1's offset leaves on the 47 pF pad, 376 fC at the
+specification's 8 mV, is absorbed before the first valid frame, frame 3. A
+change of vcmd is made with rst_n low, and the same restore follows it.
 
 4  Electrical characteristics
 =============================

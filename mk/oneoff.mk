@@ -25,7 +25,7 @@ oneoff_record = cat $(ONEOFF_DIR)/$(1).log; \
 	cat $(ONEOFF_DIR)/$(1).txt; exit $$status
 
 # ---------------------------------------------------------------- full scale, G = 5 and 10
-fullscale: sequencer
+fullscale: sequencer layout
 	@mkdir -p $(ONEOFF_DIR)
 	@status=0; \
 	$(ONEOFF_SIM) $(ONEOFF_CONFIG) fullscale --corner ss_cold --at gain=5,10 --at vcmd=0.3,0.7 \
@@ -33,7 +33,7 @@ fullscale: sequencer
 	$(call oneoff_record,fullscale,FULLSCALE_FIGURES)
 
 # ---------------------------------------------------------------- bath at vssa
-bath-vssa: sequencer
+bath-vssa: sequencer layout
 	@mkdir -p $(ONEOFF_DIR)
 	@status=0; \
 	$(ONEOFF_SIM) signoff/bilclamp.toml chain --corner tt --at vbath=0,0.5 --at vcmd=0.3,0.7 \
@@ -41,7 +41,7 @@ bath-vssa: sequencer
 	$(call oneoff_record,bath_vssa,BATH_FIGURES)
 
 # ---------------------------------------------------------------- seeded transient noise
-transient-noise: sequencer
+transient-noise: sequencer layout
 	@mkdir -p $(ONEOFF_DIR)
 	@status=0; \
 	$(ONEOFF_SIM) $(ONEOFF_CONFIG) noise noise_transient --corner tt \
@@ -53,7 +53,7 @@ transient-noise: sequencer
 # The test readback runs without its mismatch row.
 crossing_options_testcap := --samples 0
 
-crossings: sequencer
+crossings: sequencer layout
 	@mkdir -p $(ONEOFF_DIR)/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
