@@ -24,6 +24,7 @@ TEXT = {"m4": (71, 5)}
 GRID        = 0.005
 DROP        = 0.40      # metal 3 drop width
 DROP_SPACE  = 0.30
+DROP_LENGTH = 0.70      # metal 3 area on a drop between two stacked vias
 TRACK       = 0.50      # metal 4 signal track width
 POWER_TRACK = 1.50
 TRACK_SPACE = 0.40
@@ -52,6 +53,7 @@ class Core:
         self.terminals = []     # (net, x choices, y, payload)
         self.extent = {}        # net -> [xmin, xmax] on its track
         self.track_y = {}
+        self.local_y = {}       # nets on their own metal 4 outside the channel
 
     # ------------------------------------------------------------ primitives
     def box(self, name, x1, y1, x2, y2):
@@ -173,6 +175,7 @@ def mos(core, name, x, row, g, a, b):
 
     span_low = min(s.bottom for s in stripes)
     span_high = max(s.top for s in stripes)
+    row.spans.append((span_low, span_high))
     if len(stripes) == 2:
         # one finger: source strap to the left, drain strap to the right
         y = snap((span_low + span_high) / 2)
@@ -219,6 +222,7 @@ class Row:
         self.rings = []
         self.cells = []
         self.ties = []
+        self.spans = []
 
 
 def rail(core, row, x1, x2):
@@ -484,6 +488,13 @@ def capacitor_array(core, x, y):
 
 
 # ---------------------------------------------------------------- isolated p-well
+# x and in stay inside the pocket: x on a metal 4 bus over the stripes that
+# leaves by a spine at the left end, where the x track ends, and in up to a
+# pad above the ring. Only gate drops go down to the channel, so no control
+# line crosses or runs beside x or in.
+POCKET_NETS = {"x": "x_bus", "in": "in_pad"}
+
+
 def pocket(core, x, row, devices):
     """Devices in a p-well over deep n-well, tied to the row's rail net, inside an
     n-well ring on vdda. Return the right edge of the ring."""
@@ -491,15 +502,21 @@ def pocket(core, x, row, devices):
     dnwell_margin = 1.03
     ring_margin = 0.4
     start = x + ring_margin + dnwell_margin + hole_margin
-    cursor = start
-    for index, (name, g, a, b) in enumerate(devices):
-        if index == len(devices) // 2:
-            cursor = tie(row, cursor)
-        cursor = mos(core, name, cursor, row, g, a, b) + row.gap
-    cursor -= row.gap
+    first = len(core.terminals)
+    place_row(core, row, start, devices)
+
+    # x and in terminals reach the pocket's own metal 4
+    for index in range(first, len(core.terminals)):
+        net, choices, y, payload = core.terminals[index]
+        if net in POCKET_NETS:
+            core.terminals[index] = (POCKET_NETS[net], choices, y, payload)
+
+    # well hole around the devices and the rail ties
     cells = db.DBox()
     for box in row.cells:
         cells += box
+    for tx in row.ties:
+        cells += db.DBox(tx - 0.3, row.rail - 0.3, tx + 0.3, row.rail + 0.3)
     hole = cells.enlarged(hole_margin, hole_margin)
     deep = hole.enlarged(dnwell_margin, dnwell_margin)
     outer = deep.enlarged(ring_margin, ring_margin)
@@ -535,6 +552,13 @@ def pocket(core, x, row, devices):
     tie_x = snap(band.left + 1.0)
     core.terminal("vdda", snap(edge), [tie_x + k * 0.4 for k in range(0, 20)],
                   lambda x, y=snap(edge): (core.via1(x, y), core.via2(x, y)))
+
+    # x bus across the stripes that every device shares, in pad above the ring
+    common_low = max(low for low, high in row.spans)
+    common_high = min(high for low, high in row.spans)
+    core.local_y["x_bus"] = snap((common_low + common_high) / 2)
+    core.local_y["in_pad"] = snap(outer.top + 1.0)
+    core.pocket_spine = snap(outer.left - 0.75)
     return outer.right
 
 
@@ -542,9 +566,10 @@ def pocket(core, x, row, devices):
 # Rows of kit cells lie above and below a channel of metal 4 tracks, one a
 # net, and every terminal reaches its track by one metal 3 drop. x is the top
 # track, next to the PMOS input pair and the C_F array, with vcmd and vdda
-# between it and vint.
+# between it and vint. s2 and s2b come next, so that the lines of the s2
+# stage stay short.
 CHANNEL_HEIGHT = 40.0     # first pass; the second fits the tracks
-TOP_TRACKS     = ["x", "vcmd", "vdda", "vint", "pbank", "ptest"]
+TOP_TRACKS     = ["x", "vcmd", "vdda", "vint", "s2", "pbank", "ptest", "s2b"]
 BOTTOM_TRACKS  = ["vssa"]
 POWER          = ["vdda", "vssa"]
 
@@ -553,6 +578,7 @@ def assign_tracks(core, low, high):
     for net, choices, y, payload in core.terminals:
         core.note_extent(net, choices[0])
     core.note_extent("x", core.x_exit[0])
+    core.note_extent("x", core.pocket_spine)
     y = high - 0.9
     core.track_y["x"] = y
     y -= 1.2
@@ -565,7 +591,8 @@ def assign_tracks(core, low, high):
         core.track_y[net] = y_power
         y_power += POWER_TRACK + TRACK_SPACE
     taken = []
-    others = [n for n in core.extent if n not in TOP_TRACKS + BOTTOM_TRACKS]
+    core.track_y.update(core.local_y)
+    others = [n for n in core.extent if n not in TOP_TRACKS + BOTTOM_TRACKS + list(core.local_y)]
     for net in sorted(others, key=lambda n: core.extent[n][0]):
         start, end = core.extent[net]
         for track in taken:
@@ -578,7 +605,8 @@ def assign_tracks(core, low, high):
             core.track_y[net] = y
             y -= TRACK + TRACK_SPACE
     power_top = max(core.track_y[n] + width(n) / 2 for n in BOTTOM_TRACKS)
-    signal_bottom = min(core.track_y[n] - width(n) / 2 for n in core.track_y if n not in BOTTOM_TRACKS)
+    signal_bottom = min(core.track_y[n] - width(n) / 2 for n in core.track_y
+                        if n not in BOTTOM_TRACKS + list(core.local_y))
     if signal_bottom - power_top < TRACK_SPACE:
         sys.exit("channel too low for %d tracks" % (len(taken) + len(TOP_TRACKS)))
     core.channel_used = high - low - (signal_bottom - power_top) + TRACK_SPACE
@@ -594,6 +622,8 @@ def route(core):
     for net, choices, y, payload in core.terminals:
         track = core.track_y[net]
         low, high = min(y, track) - 0.2, max(y, track) + 0.2
+        if high - low < DROP_LENGTH:
+            high = low + DROP_LENGTH
         for x in choices:
             clash = [p for p in placed
                      if abs(p[1] - x) < DROP + DROP_SPACE - 0.001
@@ -616,12 +646,20 @@ def route(core):
     core.box("m4", ex - WIRE / 2, track, ex + WIRE / 2, ey)
     core.note_extent("x", ex)
 
+    # x spine up from the track to the pocket's bus
+    sx = core.pocket_spine
+    core.box("m4", sx - TRACK / 2, track, sx + TRACK / 2, core.track_y["x_bus"])
+    core.note_extent("x", sx)
+    core.note_extent("x_bus", sx)
+
+    ports = {local: net for net, local in POCKET_NETS.items()}
     for net, (start, end) in core.extent.items():
         half = width(net) / 2
         y = core.track_y[net]
         core.box("m4", start - 0.3, y - half, end + 0.3, y + half)
-        if net in PORTS:
-            core.label("m4", net, start, y)
+        name = ports.get(net, net)
+        if name in PORTS:
+            core.label("m4", name, start, y)
 
 
 # ---------------------------------------------------------------- device rows
@@ -688,12 +726,17 @@ SWITCH_LOWER = [
     ("sw_n1",  "tstb", "vcmd",  "ptest"),
 ]
 
-# Sin and S2 with their half-size dummies share the p-well of x
+# Sin and S2 with their dummies share the p-well of x. Each dummy sits
+# beside its switch, S2 at the end nearest its inverter, and a rail tie
+# before each pair puts a vcmd drop between the x spine, the Sin gate drops
+# and the S2 gate drops.
 X_POCKET = [
-    ("sw_n1p5", "sinb", "x",  "x"),
-    ("sw_n3",   "sin",  "in", "x"),
-    ("sw_n4",   "s2",   "m",  "x"),
-    ("sw_n2",   "s2b",  "x",  "x"),
+    "tie",
+    ("sw_n3",    "sin",  "in", "x"),
+    ("sw_n1p5",  "sinb", "x",  "x"),
+    "tie",
+    ("sw_n2",    "s2b",  "x",  "x"),
+    ("sw_n4",    "s2",   "x",  "m"),
 ]
 
 # T-switch: non-overlap generator, S1 transmission gate and S3. Two RC
@@ -708,10 +751,6 @@ TSWITCH_UPPER = [
     ("sw_p2", "d1",      "vdda", "e1"),
     ("sw_p2", "d2",      "e1",   "s1b"),
     ("sw_p2", "s1b",     "vdda", "s1"),
-    ("sw_p2", "rst_int", "vdda", "f1"),
-    ("sw_p2", "d1",      "vdda", "f1"),
-    ("sw_p2", "restore", "f1",   "s2b"),
-    ("sw_p1", "s2b",     "vdda", "s2"),
     ("sw_p8", "s1b",     "vint", "m"),
 ]
 
@@ -725,12 +764,30 @@ TSWITCH_LOWER = [
     ("sw_n05", "d1",      "vssa", "s1b"),
     ("sw_n05", "d2",      "vssa", "s1b"),
     ("sw_n1",  "s1b",     "vssa", "s1"),
-    ("sw_n1",  "rst_int", "f2",   "s2b"),
-    ("sw_n1",  "d1",      "vssa", "f2"),
-    ("sw_n05", "restore", "vssa", "s2b"),
-    ("sw_n05", "s2b",     "vssa", "s2"),
     ("sw_n8",  "s1",      "vint", "m"),
     ("sw_n1",  "s3",      "m",    "vcmd"),
+]
+
+# The s2 inverter sits beside the pocket, both halves above the channel.
+# S2 opens one inverter delay after its dummy closes, and a long s2 line
+# made that delay a nanosecond and the pedestal several times larger.
+S2_INVERTER_NMOS = [
+    "tie",
+    ("sw_n05", "s2b",     "vssa", "s2"),
+]
+
+S2_DRIVE_PMOS = [
+    "tie",
+    ("sw_p1", "s2b",     "vdda", "s2"),
+    ("sw_p2", "restore", "f1",   "s2b"),
+    ("sw_p2", "d1",      "vdda", "f1"),
+    ("sw_p2", "rst_int", "vdda", "f1"),
+]
+
+S2_DRIVE_NMOS = [
+    ("sw_n05", "restore", "vssa", "s2b"),
+    ("sw_n1",  "rst_int", "f2",   "s2b"),
+    ("sw_n1",  "d1",      "vssa", "f2"),
 ]
 
 TSWITCH_DELAYS = [
@@ -798,8 +855,8 @@ def segment(core, x, rail_y, supply, entries):
 
 
 def tswitch(core, x, rail_y, lower, x_lower):
-    """T-switch devices outside the x pocket, PMOS above and NMOS below the
-    channel; S2 and its dummy are in the pocket."""
+    """T-switch devices outside the x pocket and the s2 stage, PMOS above
+    and NMOS below the channel; S2 and its dummy are in the pocket."""
     lower.gap = SWITCH_GAP
     place_row(core, lower, x_lower, ["tie"] + TSWITCH_LOWER + TSWITCH_DELAYS)
     return segment(core, x, rail_y, "vdda", ["tie"] + TSWITCH_UPPER)
@@ -816,21 +873,26 @@ def build(channel_height=CHANNEL_HEIGHT):
     # OTA PMOS, the C_F array, the x pocket and the switches above it
     channel_low = snap(max(b.top for b in lower.cells) + ROW_MARGIN)
     channel_high = channel_low + channel_height
-    pocket_reach = reach(core, X_POCKET, "vcmd") + 2.43 + 0.5
-    upper_reach = max(reach(core, OTA_UPPER + SWITCH_UPPER + SWITCH_LOWER, "vdda"), pocket_reach)
-    rail_y = snap(channel_high + ROW_MARGIN + upper_reach)
+    rail_y = snap(channel_high + ROW_MARGIN + reach(core, OTA_UPPER, "vdda"))
     upper = Row(True, rail_y, "vdda")
     x = place_row(core, upper, start, OTA_UPPER)
     close_row(core, upper, nwell=True)
 
     x = capacitor_array(core, x + 4.0, channel_high + ROW_MARGIN)
-    x_pocket = Row(True, rail_y, "vcmd", SWITCH_GAP)
+
+    # the pocket sits low, so the x spine to the track is short
+    pocket_rail = snap(channel_high + ROW_MARGIN + reach(core, X_POCKET, "vcmd") + 2.43 + 0.5)
+    x_pocket = Row(True, pocket_rail, "vcmd", SWITCH_GAP)
     x = pocket(core, x + 2.0, x_pocket, X_POCKET)
     close_row(core, x_pocket)
 
-    x = segment(core, x + 5.0, rail_y, "vdda", SWITCH_UPPER) + SEGMENT_GAP
-    x = segment(core, x, rail_y, "vssa", SWITCH_LOWER) + SEGMENT_GAP
-    tswitch(core, x, rail_y, lower, x_lower)
+    # switches on their own rail close to the channel, to keep gate lines short
+    switches = SWITCH_UPPER + SWITCH_LOWER + S2_INVERTER_NMOS + S2_DRIVE_PMOS + S2_DRIVE_NMOS + TSWITCH_UPPER
+    switch_rail = snap(channel_high + ROW_MARGIN + reach(core, switches, "vdda"))
+    x = segment(core, x + 5.0, switch_rail, "vssa", S2_INVERTER_NMOS) + SEGMENT_GAP
+    x = segment(core, x, switch_rail, "vdda", S2_DRIVE_PMOS + SWITCH_UPPER[1:]) + SEGMENT_GAP
+    x = segment(core, x, switch_rail, "vssa", ["tie"] + S2_DRIVE_NMOS + SWITCH_LOWER[1:]) + SEGMENT_GAP
+    tswitch(core, x, switch_rail, lower, x_lower)
     close_row(core, lower)
 
     compensation(core, 0.0, (channel_low + channel_high) / 2, "zc", "vint")
