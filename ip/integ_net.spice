@@ -15,7 +15,9 @@ xisp sinb sin  vdda vdda sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  
 xisn sinb sin  vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * narrow to keep the charge it moves small; it sits in series with 47 pF
 xsin in   sin  x    vcmd sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-* half-size dummy on x
+* Half-size dummy on x. The pad's share of Sin's charge at opening returns
+* at the next closing, so the dummy needs only x's half; with it the chain
+* bench reads under 3 pA of zero-input current at every corner and vcmd.
 xsid x    sinb x    vcmd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * ---------------------------------------------------------------- isolated p-well of x

@@ -66,9 +66,12 @@ xs1p vint s1b  m    vdda sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32 
 * margin above 70 degrees. It sits in the isolated p-well of the summing
 * node, whose body is vcmd, so its junctions at x see only the clamp offset.
 xs2  m    s2   x    vcmd sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
-* Half-size dummy on x, clocked in antiphase. S2 opens while S1 holds m at
-* vint, so about half of its channel charge goes to x.
-xs2d x    s2b  x    vcmd sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* Dummy on x, clocked in antiphase. It closes one inverter delay before S2
+* opens, so the loop takes part of its charge and half of S2 is too little.
+* The chain bench on the extracted core set its gate area, on a long
+* channel for less overlap: -4.1 to +2.9 mV of pedestal at every corner
+* and vcmd.
+xs2d x    s2b  x    vcmd sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- S3, m to vcmd
 xs3  m    s3   vcmd vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -67,4 +67,7 @@ device sw_n4         nfet_01v8            {w 4    l 0.15 nf 1}
 device sw_n6         nfet_01v8            {w 6    l 0.15 nf 1}
 device sw_n8         nfet_01v8            {w 8    l 0.15 nf 1}
 
+# ---------------------------------------------------------------- dummies on x
+device s2_dummy      nfet_01v8            {w 2    l 0.25 nf 1}
+
 quit -noprompt

@@ -735,7 +735,7 @@ X_POCKET = [
     ("sw_n3",    "sin",  "in", "x"),
     ("sw_n1p5",  "sinb", "x",  "x"),
     "tie",
-    ("sw_n2",    "s2b",  "x",  "x"),
+    ("s2_dummy", "s2b",  "x",  "x"),
     ("sw_n4",    "s2",   "x",  "m"),
 ]
 
