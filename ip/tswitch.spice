@@ -14,35 +14,35 @@
 
 * ---------------------------------------------------------------- first gap
 * A poly resistor and a MIM capacitor set each gap, so it follows the res and
-* cap corners rather than the transistor speed. 100 kOhm and 50 fF give
-* about 4 ns at tt.
-xa1p rb   rst_int vdda vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xa1n rb   rst_int vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xra  rb   da      vssa sky130_fd_pr__res_high_po_0p35 l=108
-xca  da   vssa    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* small first stage, because it sees the slow RC edge
-xa2p d1   da      vdda vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xa2n d1   da      vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* cap corners more than the transistor speed. The wiring of the drawn core
+* adds about 70 fF to each delay node, so the MIM is large beside it and the
+* resistor short, and every stage is twice minimum to drive its line.
+xa1p rb   rst_int vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xa1n rb   rst_int vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xra  rb   da      vssa sky130_fd_pr__res_high_po_0p35 l=15
+xca  da   vssa    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xa2p d1   da      vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xa2n d1   da      vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- second gap
-xb1p d1b  d1      vdda vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xb1n d1b  d1      vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xrb  d1b  db      vssa sky130_fd_pr__res_high_po_0p35 l=108
-xcb  db   vssa    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xb2p d2   db      vdda vdda sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xb2n d2   db      vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xb1p d1b  d1      vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xb1n d1b  d1      vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrb  d1b  db      vssa sky130_fd_pr__res_high_po_0p35 l=15
+xcb  db   vssa    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xb2p d2   db      vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xb2n d2   db      vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- s3 = not (rst_int or d1)
 xc1p c1   rst_int vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xc2p s3   d1      c1   vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xc1n s3   rst_int vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xc2n s3   d1      vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xc1n s3   rst_int vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xc2n s3   d1      vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- s1 = d1 or d2
 xe1p e1   d1      vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xe2p s1b  d2      e1   vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xe1n s1b  d1      vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xe2n s1b  d2      vssa vssa sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xe1n s1b  d1      vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xe2n s1b  d2      vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xi1p s1   s1b     vdda vdda sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xi1n s1   s1b     vssa vssa sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 

@@ -49,9 +49,8 @@ device ota_rs        res_high_po_1p41     {l 14.77   nx 1  guard 0}
 device ota_rz        res_high_po_0p35     {l 1.3     nx 1  guard 0}
 
 # ---------------------------------------------------------------- T-switch gap delays
-# 8 segments give 8 l - 3.25 um when extracted, the schematic's 108 um
-device tsw_rgap      res_high_po_0p35     {l 13.91   nx 8  snake 1 guard 0}
-device tsw_cgap      cap_mim_m3_1         {w 5    l 5}
+device tsw_rgap      res_high_po_0p35     {l 9.47    nx 2  snake 1 guard 0}
+device tsw_cgap      cap_mim_m3_1         {w 8    l 8}
 
 # ---------------------------------------------------------------- switches and inverters
 device sw_p1         pfet_01v8            {w 1    l 0.15 nf 1}

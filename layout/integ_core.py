@@ -742,10 +742,10 @@ X_POCKET = [
 # T-switch: non-overlap generator, S1 transmission gate and S3. Two RC
 # delays (rb to da, d1b to db) set the gaps.
 TSWITCH_UPPER = [
-    ("sw_p1", "rst_int", "vdda", "rb"),
-    ("sw_p1", "da",      "vdda", "d1"),
-    ("sw_p1", "d1",      "vdda", "d1b"),
-    ("sw_p1", "db",      "vdda", "d2"),
+    ("sw_p2", "rst_int", "vdda", "rb"),
+    ("sw_p2", "da",      "vdda", "d1"),
+    ("sw_p2", "d1",      "vdda", "d1b"),
+    ("sw_p2", "db",      "vdda", "d2"),
     ("sw_p2", "rst_int", "vdda", "c1"),
     ("sw_p2", "d1",      "c1",   "s3"),
     ("sw_p2", "d1",      "vdda", "e1"),
@@ -755,14 +755,14 @@ TSWITCH_UPPER = [
 ]
 
 TSWITCH_LOWER = [
-    ("sw_n05", "rst_int", "vssa", "rb"),
-    ("sw_n05", "da",      "vssa", "d1"),
-    ("sw_n05", "d1",      "vssa", "d1b"),
-    ("sw_n05", "db",      "vssa", "d2"),
-    ("sw_n05", "rst_int", "vssa", "s3"),
-    ("sw_n05", "d1",      "vssa", "s3"),
-    ("sw_n05", "d1",      "vssa", "s1b"),
-    ("sw_n05", "d2",      "vssa", "s1b"),
+    ("sw_n1",  "rst_int", "vssa", "rb"),
+    ("sw_n1",  "da",      "vssa", "d1"),
+    ("sw_n1",  "d1",      "vssa", "d1b"),
+    ("sw_n1",  "db",      "vssa", "d2"),
+    ("sw_n1",  "rst_int", "vssa", "s3"),
+    ("sw_n1",  "d1",      "vssa", "s3"),
+    ("sw_n1",  "d1",      "vssa", "s1b"),
+    ("sw_n1",  "d2",      "vssa", "s1b"),
     ("sw_n1",  "s1b",     "vssa", "s1"),
     ("sw_n8",  "s1",      "vint", "m"),
     ("sw_n1",  "s3",      "m",    "vcmd"),
