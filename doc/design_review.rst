@@ -37,24 +37,26 @@ named below the table.
      - The reset pedestal is still settling at the post-amplifier release and
        at V_i (30 mV at vint, 7 pA with no input).
      - serious
-     - rst_post ends at 8 us and V_i is taken at 10 us (dt = 39 us). S2 has a
-       full-size dummy, which leaves 7 to 24 mV at vint.
-     - chain bench prints ioffset_pa
-     - ioffset_pa -0.7 (tt, reltol = 1e-5) pA
+     - rst_post ends at 8 us and V_i is taken at 10 us (dt = 39 us). The
+       T-switch opens S2 first while S1 holds M, and S2's dummy is sized on
+       the extracted core.
+     - chain bench prints ioffset_pa and pedestal_mv
+     - RESULT_R2
    * - R3
      - The reset switch cannot meet 400 Ohm and 3 fC together.
      - serious
      - The reset loop drives only X through S1 and S2, and S2 and Sin are
        sized for resistance at ss_cold and charge at ff_hot, with dummies.
      - reset bench at both vcmd and every corner, chain bench ioffset_pa
-     - reset err_mv 0.004 to 0.018 mV; ioffset_pa -0.7 (tt, reltol = 1e-5) pA
+     - RESULT_R3
    * - R4
      - Node M floats below vssa during a half-period non-overlap.
      - serious
-     - s1 and s3 are separated by a feed-forward chain of kit delay cells.
-     - reset bench prints vm_min_v; the sequencer bench assertion that S1
-       and S3 never overlap is not built yet
-     - lowest M 0.146 V at vcmd 0.3 V (tt), never below vssa
+     - The T-switch makes its own gaps with two RC delays of a poly resistor
+       and a MIM (see R18).
+     - reset bench prints vm_min_v and gap_ns, held by rows above 0 V and
+       within 2 to 10 ns
+     - RESULT_R4
    * - R5
      - The noise and loop benches have no valid operating point with the
        electrode returned to vssa, and the default gmin reads as leakage.
@@ -68,15 +70,17 @@ named below the table.
      - Post-amplifier swing and full scale at G = 5 and 10 do not fit.
      - serious
      - vmid = 0.275 vdda, full scale of 300, 110 and 55 pA at G = 1, 5, 10.
-     - full-scale sweep at G = 5 and 10 at ss_cold
-     - not run yet
+     - ``make fullscale`` at G = 5 and 10, both signs and both vcmd, at
+       ss_cold
+     - RESULT_R6
    * - R7
      - The first reset after rst_n has no defined state.
      - moderate
      - rst_n holds the restore state (Sin, S2, S3 closed, S1 open, strobes
        low).
-     - chain bench from rst_n; the sequencer's reset bench is not built yet
-     - chain bench starts from rst_n and reads within -0.39% at tt (one run at reltol = 1e-5 outside sign-off)
+     - chain and restore benches from rst_n; the sequencer's reset bench is
+       not built yet
+     - RESULT_R7
    * - R8
      - The readings include the electrode's standing current (7% of a 1 nA
        test ramp at vcmd 0.7 V).
@@ -84,14 +88,15 @@ named below the table.
      - Every reading is a stimulus frame less a frame without stimulus, and
        the tester ramp is 1 V in 50 us (2 nA).
      - testcap and chain benches
-     - testcap err_pct -0.16 to +0.16%; chain err_pct -0.39% at tt (one run at reltol = 1e-5 outside sign-off)
+     - RESULT_R8
    * - R9
      - CI time was not shown.
      - moderate
-     - Benches are sized by frames, the chain runs 3 frames after rst_n, and
-       the seconds of each bench are kept in the bench-time table.
+     - Benches are sized by frames, the whole-channel benches co-simulate
+       the sequencer's RTL, and the seconds of each bench are kept in the
+       bench-time table.
      - bench-time table and the CI log
-     - a whole sign-off run takes about 45 minutes, over the 30-minute aim
+     - RESULT_R9
    * - R10
      - An arithmetic slip in the first plan.
      - minor
@@ -102,41 +107,39 @@ named below the table.
      - Nothing drives the pad back to vcmd after power-up (44 frames).
      - serious
      - Restore state while rst_n is low, with Sin, S2 and S3 closed.
-     - chain bench prints frames_to_valid
-     - frames_to_valid 1 (tt; 1 also at ss_cold and ff_hot at default tolerances)
+     - chain and restore benches print frames_to_valid
+     - RESULT_R11
    * - R12
      - The swing table left out the standing current and the pedestal.
      - serious
      - The electrode returns to a bath at 0.5 V, and OTA1 keeps 85 dB over
        0.13 to 0.9 V.
-     - linearity bench at both vcmd
-     - inl_pct 0.26 to 0.56%
+     - linearity bench at both vcmd, ``make bath-vssa``
+     - RESULT_R12
    * - R13
      - The pedestal budget contradicted its residue target, and a half-size
        dummy sized in a block bench is wrong with the sequencer's edges.
      - moderate
-     - The S2 dummy is full size, from the split simulated with 2 ns edges
-       through 1 kOhm. The split with the sequencer's own edges is read by the
-       chain bench.
-     - chain bench ioffset_pa
-     - ioffset_pa -0.7 (tt, reltol = 1e-5) pA against the 5 pA target
+     - The dummies of S2 and Sin are sized with the co-simulated sequencer's
+       edges on the extracted core.
+     - chain bench ioffset_pa and pedestal_mv
+     - RESULT_R13
    * - R14
      - The sampled noise missed the charge that Sin samples, and e_w rises at
        ff_hot.
      - moderate
      - e_w must hold 6 nV/rtHz at 70 C, and the sampled figure is printed at
        every corner.
-     - noise bench at every corner
-     - irn_sampled_pa 2.09 to 2.88 pA; e_w 6.2 to 6.4 nV/rtHz at ff_hot, over 6
+     - noise bench at every corner, ``make transient-noise``
+     - RESULT_R14
    * - S1
      - After restore, an OTA1 offset of -4.5 mV leaves 212 fC on the pad that
        100 fF cannot absorb in one frame, so several frames read near zero.
      - serious
-     - The sequencer forces C_F to 1 pF through the first frame after rst_n
-       and gives no strobes in it.
-     - chain bench frames_to_valid; a run with OTA1 offset added is not
-       made yet
-     - still open: with -8 mV added to OTA1 (tt, vcmd 0.3 V, one chain run at default tolerances outside CI) vint rails through frame 0 and the +200 pA step reads -52%; one frame at 1 pF absorbs about 6 mV of offset, against a measured sigma of 0.8 mV
+     - The sequencer holds C_F at 1 pF for three restore frames with no
+       strobes (see R17).
+     - restore bench with -8, 0 and +8 mV at OTA1's reference
+     - RESULT_S1
    * - S2
      - The offset bench can pass a channel whose offset is beyond 8 mV,
        because a railed integrator compresses large offsets.
@@ -145,7 +148,57 @@ named below the table.
        and a sample whose vint is outside 0.1 to 1.0 V when the pad is read
        fails the run.
      - offset bench, 40 samples at ss_cold
-     - vos_mv mean -0.24 mV, sigma 0.78 to 0.82 mV, mean -/+ 3 sigma -2.69 to +2.21 mV; no sample railed
+     - RESULT_S2
+   * - R15
+     - A power bench from rst_n through the restore frames with the
+       sequencer as transistors would take about 30 minutes, and a latch
+       that resolves wrongly still gives a plausible power figure.
+     - serious
+     - Power is taken over the ten cycles of frame 0 after rst_n, about
+       15 us, and the bench fails unless sin, rst_int and restore switch at
+       their frame times.
+     - power bench, bench-time table
+     - RESULT_R15
+   * - R16
+     - OTA1's reference was the vcmd net of integ_core, so an offset source
+       on vcmd moved the restore target too and repeated the 0 mV case.
+     - serious
+     - integ_core has the pin vclamp for OTA1's non-inverting input, joined
+       to vcmd in the channel top, and the restore bench puts -8, 0 and
+       +8 mV in that join. Project rows hold the restore.
+     - restore bench and its rows
+     - RESULT_R16
+   * - R17
+     - After a vcmd step from 0.7 to 0.3 V with OTA1 at -8 mV, 376 fC must
+       be absorbed, and one or two frames at 1 pF leave no margin.
+     - serious
+     - Three restore frames at 1 pF, after rst_n and after a vcmd change
+       made under rst_n.
+     - restore bench with the vcmd step, vint_margin_mv
+     - RESULT_R17
+   * - R18
+     - S3 closed one gap after S1 and S2 opened, so M floated while they
+       released their charge.
+     - moderate
+     - The fix that was asked for, S3 closing one gap before S1 and S2
+       open, was built first and failed with an OTA1 offset: S3 pulled X
+       through the closed S2, and at -8 mV the +200 pA step read -9.5% at
+       ff_hot. S2 now opens first while S1 holds M, S3 closes one gap later
+       and S1 opens one gap after that, and break before make stays at the
+       start of reset.
+     - reset bench vm_min_v and gap_ns, restore bench at -8 and +8 mV,
+       chain bench pedestal_mv
+     - RESULT_R18
+   * - R19
+     - The chain rows would judge a circuit that the lock's heading did not
+       name, and a chain with the sequencer as transistors takes about an
+       hour.
+     - moderate
+     - The chain rows run every analog block as transistors and the
+       sequencer as co-simulated RTL. ``make chain-gates`` runs the chain at
+       tt with the sequencer as transistors and records its result.
+     - ``make chain-gates``, bench-time table
+     - RESULT_R19
 
 The results are those of the whole sign-off run of 2026-12-20 (``signoff run
 signoff/bilclamp.toml`` in a clean clone), except the chain figures
