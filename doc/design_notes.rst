@@ -59,8 +59,9 @@ core.
 2.1  Pedestal of S2 with a half-size dummy
   With S2 at 6 um and a half-size dummy, S2 put 48 mV of pedestal on vint at
   C_F = 100 fF. M floats for the 5 ns gap while S2 opens, so nearly all of
-  the channel charge goes to X, not half. S2 is now 4 um with a full-size
-  dummy, which leaves 7 mV at tt and 24 mV at ff_hot, vcmd 0.3 V.
+  the channel charge goes to X, not half. S2 then became 4 um with a full-size
+  dummy, which left 7 mV at tt and 24 mV at ff_hot, vcmd 0.3 V. The switch
+  order of 4.2 and the dummy of 5.5 replaced it.
 
 2.2  Junction leakage at the summing node
   The NMOS junctions at X and at the pad leaked 2.4 pA at ff_hot, 70 C,
@@ -291,4 +292,34 @@ core.
   narrowest metal 4 strap that the rules allow, and X runs on metal 4 bars
   beside the units. X to vint fell to 0.67 fF, X to the switched units to
   0.55 fF a unit, and Cc's parasitic to 8.5 fF, and the chain read -2.0%.
+
+5.4  Control lines beside the summing node
+  On the first drawing the switch controls coupled 2.8 to 5.9 fF each to X
+  (sin, sinb, s2, s2b) and 5 fF from sin to the pad, unbalanced within each
+  complementary pair, so several fC reached X at every reset and every
+  closing of Sin. The chain bench on that extraction read a pedestal of
+  29 mV and a zero-input current of -19 pA at tt. X and the pad now stay in
+  the switch pocket, with the pad on its own metal 4 pin above it, only gate
+  lines leave the pocket, downward, and vcmd ties shield the X spine from
+  the Sin and S2 pairs. Each control line couples 0.16 fF or less to X and
+  0.13 fF or less to the pad, and each pair is balanced within 0.08 fF.
+
+5.5  S2's dummy on the drawn core
+  With the couplings gone the pedestal first grew to 54 mV, because the
+  long s2 line opened S2 about 1 ns after its dummy closed, so the dummy's
+  charge was spent before S2 released its own. The s2 stage now sits beside
+  the pocket, which cut the s2 line from 59 to 14 fF. The dummy closes one
+  inverter delay before S2 opens, so the loop takes part of its charge, and
+  a half-size dummy at 2/0.15 left -0.3 to +18 mV. At 2/0.25 the pedestal is
+  -4.7 to +1.7 mV and the zero-input current -2.3 to +2.0 pA over the
+  corners and both vcmd (chain bench, extracted core).
+
+5.6  T-switch gaps on the drawn core
+  Every net of the core runs on a track of the routing channel, which adds
+  about 60 to 70 fF to each node of the gap generator. With the sizes of the
+  schematic (100 kOhm, 50 fF, minimum stages) the gaps of the extracted core
+  were 11 to 26 ns against 2 to 10 ns. The resistor is now 15 um (about
+  14 kOhm), the MIM 8 by 8 um, and the stages of the generator twice
+  minimum, which gives 3.5 to 8.6 ns over the corners on the extracted core
+  (reset bench).
 
