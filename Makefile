@@ -25,11 +25,11 @@ signoff: sequencer layout
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- demonstration
-demo: sequencer
+demo: sequencer layout
 	signoff sim signoff/bilclamp.toml chain --corner tt
 
-# the chain with the sequencer as transistors at tt, about 70 minutes
-chain-gates: sequencer
+# the chain with the sequencer as transistors at tt, about an hour
+chain-gates: sequencer layout
 	time signoff sim signoff/bilclamp.toml chain_gates --corner tt
 
 # datasheet plots from the last sign-off run; needs matplotlib

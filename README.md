@@ -20,8 +20,8 @@ with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
   47 pF)   Ctest ===  dummy |      +-/ /--M--/ /+            |      +---/ /---+
            tramp--+         |           S3|     |   vint     |   -  |         |  vpost        vlpf
                             +-------[- OTA1 ]---+------------+--[ OTA2 ]------+--R--+--[PMOS SF]-- out
-                       vcmd --------[+      ]              vmid-[+    ]             C     (2 pF ADC)
- clk, rst_n, cf_sel, gain, test --> [ sequencer ] --> sin s1 s2 s3 rst_post tst_en samp_i samp_f cf ga gb
+                 vcmd (vclamp) -----[+      ]              vmid-[+    ]             C     (2 pF ADC)
+ clk, rst_n, cf_sel, gain, test --> [ sequencer ] --> sin rst_int restore rst_post tst_en samp_i samp_f cf ga gb
  ibias -------------------------> [ bias ] --> OTA and follower bias, vmid
 ```
 
@@ -67,17 +67,18 @@ The project needs these tools, which CI checks for and does not install:
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
-| ngspice 45 | every bench |
+| ngspice 45 with d_cosim and Icarus Verilog | every bench; the whole-channel benches co-simulate the sequencer's RTL |
 | Yosys with read_slang | sequencer synthesis |
-| SKY130A under PDK_ROOT | device models and standard cells |
+| Magic, Netgen and KLayout with its Python module | the drawn integrator core, its DRC, LVS and extraction |
+| SKY130A under PDK_ROOT | device models, device generators and standard cells |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
 
 Two commands do all the set-up on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make demo` | builds the sequencer netlist and runs the whole-channel bench (chain) at the typical corner, which prints the +200 pA readback error, the zero-input current and the frames to the first valid reading (about 40 minutes) |
-| `make check` | the test command: builds the sequencer netlist, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make demo` | builds the sequencer and the drawn core and runs the whole-channel bench (chain) at the typical corner, which prints the +200 pA readback error, the zero-input current, the pedestal and the frames to the first valid reading (about 2 minutes) |
+| `make check` | the test command: builds the sequencer and the drawn core, runs pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages of `requirements.txt` (and `make` or
 `patch` from Debian where they are missing) and calls `make check`. A verdict
@@ -85,7 +86,11 @@ of SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. It is not a sign-off.
 
 While designing, one bench at one corner runs with
-`signoff sim signoff/bilclamp.toml BENCH --corner tt`.
+`signoff sim signoff/bilclamp.toml BENCH --corner tt`. Longer runs are make
+targets whose results are recorded in `doc/one_off_runs.rst` and
+`doc/bench_times.rst`: `make chain-gates` (the chain with the sequencer as
+transistors), `make fullscale`, `make bath-vssa`, `make transient-noise` and
+`make crossings`.
 
 ## Project layout
 
@@ -95,7 +100,9 @@ While designing, one bench at one corner runs with
 | rtl/ | the sequencer |
 | bench/ | one ngspice deck a bench; `bench/lib/` holds the electrode, the ADC sampler and shared stimulus |
 | meas/ | CDS and linearity measurement code used by the bench scripts |
-| scripts/, mk/ | sequencer synthesis and its SPICE writer |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script of the integrator core, its device cells and its picture |
+| scripts/, mk/ | sequencer synthesis and its SPICE writer, make fragments, the one-off figure lister |
+| oneoff/ | the configuration of the runs outside CI, with the crossing corners |
+| signoff/ | the configurations of the channel and the drawn core, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design notes, bench times; `doc/plots/` is written by `make plots` (scripts/plots.py, which needs matplotlib) from the last sign-off run |
