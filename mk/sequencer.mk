@@ -20,6 +20,6 @@ $(SEQUENCER_SPICE): $(SEQUENCER_GATES) scripts/netlist_spice.py
 	PDK_ROOT=$(SEQUENCER_PDK) python3 scripts/netlist_spice.py $< $@
 
 # image that the channel benches co-simulate through d_cosim
-$(SEQUENCER_VVP): rtl/sequencer.sv
+$(SEQUENCER_VVP): rtl/sequencer.sv bench/lib/sequencer_drive.sv
 	@mkdir -p $(SEQUENCER_DIR)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s sequencer_drive -o $@ $^

@@ -1,20 +1,22 @@
 * ============================================================================
 * sequencer_rtl.spice  Sequencer RTL co-simulated in Icarus
 * ============================================================================
-* The RTL runs in Icarus through d_cosim. Its outputs enter the analog side
-* through bridges with the edges of a kit buffer, and each block's own
-* control inverters and the line loads of the channel top follow. Outputs
-* change only at clock edges and at rst_n, so ngspice never backs up past the
-* Verilog time.
+* The RTL runs in Icarus through d_cosim, wrapped by sequencer_drive.sv so
+* that the operating point sees the restore state. Its outputs enter the
+* analog side through bridges with the edges of a kit buffer, and each
+* block's own control inverters and the line loads of the channel top
+* follow. Outputs change only at clock edges and at rst_n, so ngspice never
+* backs up past the Verilog time.
 
 .subckt sequencer_drive clk rst_n cf_sel gain0 gain1 test sin rst_int restore
 + rst_post tst_en samp_i samp_f cf ga gb vpwr vgnd
 
 ain  [clk rst_n cf_sel gain1 gain0 test] [dclk drst dcfsel dgain1 dgain0 dtest] logic_in
 aseq [dclk drst dcfsel dgain1 dgain0 dtest]
-+    [dsin drstint drestore drstpost dtsten dsampi dsampf dcf dga dgb] sequencer_vvp
-aout [dsin drstint drestore drstpost dtsten dsampi dsampf dcf dga dgb]
-+    [osin orstint orestore orstpost otsten osampi osampf ocf oga ogb] logic_out
++    [dsinn drstint drestoren drstpostn dtsten dsampi dsampf dcfn dga dgb] sequencer_vvp
+aout [drstint dtsten dsampi dsampf dga dgb]
++    [orstint otsten osampi osampf oga ogb] logic_out
+ainv [dsinn drestoren drstpostn dcfn] [osin orestore orstpost ocf] logic_out_inverted
 
 * ---------------------------------------------------------------- output stage
 * 1 kOhm stands for the pull-up and pull-down of a buf_2 driving its line
@@ -33,4 +35,5 @@ rgb   ogb      gb       1k
 + sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
 .model logic_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+.model logic_out_inverted dac_bridge(out_low={vdd} out_high=0 t_rise=0.2n t_fall=0.2n)
 .ends sequencer_drive
