@@ -147,16 +147,15 @@ change of vcmd is made with rst_n low, and the same restore follows it.
 .. _characteristics:
 
 The table gives every row of the specification with the worst figure of the
-whole sign-off run of 2026-12-20 (``signoff run signoff/bilclamp.toml`` in a
-clean clone), except the chain rows. Their three runs hit signoff's
-30-minute time-out there, and the chain figure comes from one run of the
-chain deck at tt at reltol = 1e-5 outside the sign-off. Every figure is from the schematic, simulated as transistors
-with junction areas and estimated wire loads. No block is drawn yet, so no
-figure comes from an extracted layout.
+whole sign-off run of 2026-12-21 (``.ci/run`` in a clean clone of commit
+464e1b1). The integrator core is simulated as extracted from its layout
+(capacitance only). The post amplifier, low-pass, follower and bias are
+simulated from their schematics with junction areas and estimated wire
+loads, and the loop margins from the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 16 18 26 16
+   :widths: 24 16 14 30 16
 
    * - Row
      - Limit
@@ -175,53 +174,53 @@ figure comes from an extracted layout.
      - met (gates nothing)
    * - linearity (inl_pct)
      - at most 1%
-     - 0.56%
+     - 0.50%
      - ff_hot, vcmd 0.7 V
      - met
    * - clamp offset (vos_mv)
      - -8 to 8 mV, mean -/+ 3 sigma
-     - -2.69 mV
+     - +2.20 mV
      - ss_cold, vcmd 0.7 V, 40 samples
      - met
    * - reset (err_mv)
      - at most 1 mV
-     - 0.018 mV
+     - 0.019 mV
      - ff_hot, vcmd 0.7 V
      - met
    * - test readback (err_pct)
      - -3 to 3%
-     - -0.09%
-     - ff_hot, vcmd 0.3 V
+     - +0.09%
+     - tt, vcmd 0.7 V
      - met
    * - test readback, mismatch
      - -3 to 3%
-     - -0.16%
+     - +0.22%
      - ss_cold, 40 samples
      - met
    * - leakage (ileak_pa)
      - at most 2 pA
-     - 0.001 pA
+     - 0.003 pA
      - ff_hot, 70 C
      - met
    * - power (p_mw)
      - at most 1.6 mW
      - 1.20 mW
-     - tt
+     - tt, sequencer as transistors
      - met
    * - chain, typical (err_pct)
      - -10 to 10%
-     - -0.39%
+     - -1.96%
      - tt
-     - met in one run outside sign-off; the clean-clone run timed out
+     - met
    * - chain (err_pct)
      - -10 to 10%
-     - -0.39 at tt%
-     - tt only
-     - not measured: the clean-clone run timed out at 30 minutes, and ss_cold and ff_hot have not run at reltol = 1e-5
+     - -2.68%
+     - ff_hot
+     - met
    * - integrate-phase margin
      - at least 45 degrees
      - 87.9 degrees
-     - ff_hot, no electrode, C_F 1 pF
+     - ff_hot, no electrode
      - met
    * - reset-phase margin
      - at least 45 degrees
@@ -244,42 +243,59 @@ figure comes from an extracted layout.
      -
      - pending
 
-The benches print these figures beside the rows. They are from the same run
-unless noted.
+The project's own rows and the figures that the benches print beside the
+rows are listed below, from the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 30 30 40
 
    * - Figure
      - Value
      - Note
+   * - restore, first valid reading
+     - -1.80 to -2.85%
+     - +200 pA step with -8, 0 and +8 mV at OTA1's reference, both vcmd,
+       and after a vcmd step from 0.7 to 0.3 V (row: within 10%)
+   * - restore, frames_to_valid
+     - 3
+     - frames after rst_n that give no reading (row: at most 4)
+   * - restore, vint_margin_mv
+     - 161 mV or more
+     - vint inside 0.13 to 0.90 V at the end of the last restore frame
+       (row: at least 50 mV)
+   * - reset, gap_ns
+     - 3.4 to 8.5 ns
+     - each gap of the T-switch sequence (row: 2 to 10 ns)
+   * - reset, vm_min_v
+     - 0.13 V
+     - lowest voltage at M, ss_cold, vcmd 0.3 V (row: above 0 V)
    * - irn_sampled_pa
-     - 2.09 to 2.88 pA
-     - estimate of the OTA1 noise folded into the two samples, from .noise
+     - 2.06 to 2.85 pA
+     - estimate of the OTA1 noise folded into the two samples, two samples
+       and the 49% of their variance that falls in 100 Hz to 5 kHz
+   * - pedestal_mv
+     - 0.3 to 1.7 mV
+     - vint step when S1 opens in the first valid frame, vcmd 0.3 V
    * - ioffset_pa
-     - -0.7 (tt, reltol = 1e-5) pA
+     - 0.69 to 0.71 pA
      - zero-input CDS current less the electrode's standing current
-   * - frames_to_valid
-     - 1
-     - frames after rst_n that give no reading
-   * - lowest voltage at M
-     - 0.146 V
-     - reset bench, tt, vcmd 0.3 V
-   * - pedestal at vint
-     - 7 to 24 mV
-     - offset bench at tt and ff_hot, vcmd 0.3 V (single runs)
+   * - vint_err_pct
+     - -1.12 to -2.09%
+     - the step read from vint at the strobe times, which holds the
+       integrating loop's memory and the 0.66 fF of extracted parasitic
+       across C_F (0.66%)
 
 5  Blocks
 =========
 
 Each block is one SPICE subcircuit in ``ip/``. The table lists the main
-figures of each block. The figures are from the schematic, ranges over the three corners. Those of
-ota_miller, postamp and sfbuf come from ``signoff sim signoff/bilclamp.toml
-ota`` and ``post`` at each corner on 2026-12-20. The pedestal comes from the
-offset bench. Those of lpf, bias and the sequencer gap come from single
-plain ngspice runs at each corner made while the blocks were designed, whose
-decks are not kept in the project.
+figures of each block, from the schematic, as ranges over the three
+corners. Those of ota_miller, postamp and sfbuf come from ``signoff sim
+signoff/bilclamp.toml ota`` and ``post`` at each corner. The T-switch's
+figures come from the reset and chain benches on the extracted core. Those
+of lpf and bias come from single plain ngspice runs at each corner made
+while the blocks were designed, whose decks are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -297,16 +313,20 @@ decks are not kept in the project.
        1/f corner 8.5 to 11.5 kHz, systematic offset under 0.02 mV,
        input capacitance 2.3 to 2.9 pF
    * - tswitch
-     - S1 transmission gate 8/0.15, S2 NMOS 4/0.15 with a full-size dummy,
-       S3 NMOS 1/0.15, S2 in the isolated p-well of X at vcmd
-     - pedestal 7 mV at vint (tt, vcmd 0.3 V), 24 mV at ff_hot
+     - S1 transmission gate 8/0.15, S2 NMOS 4/0.15 with a 2/0.25 dummy,
+       S3 NMOS 1/0.15, S2 in the isolated p-well of X at vcmd, and a
+       generator of two RC delays (15 um of res_high_po, 8 by 8 um MIM)
+       that makes s1, s2 and s3 from rst_int and restore
+     - gaps 3.4 to 8.5 ns, pedestal 0.3 to 1.7 mV at vint
    * - cfbank
      - ten 100 fF MIM units (one fixed, nine switched on the vint side) and
        the 100 fF C_test with its plate switch
-     - 1 pF to 100 fF ratio 10 by construction
+     - 1 pF to 100 fF ratio 10 by construction, 0.66 fF of extracted
+       parasitic across each unit
    * - integ_core
-     - OTA1, tswitch, cfbank and Sin (NMOS 3/0.15) with a half-size dummy
-     - see section 4
+     - OTA1, tswitch, cfbank and Sin (NMOS 3/0.15) with a half-size dummy;
+       OTA1's non-inverting input is the pin vclamp
+     - see sections 4 and 6
    * - postamp
      - OTA2, C1 bank of ten units, C2 of one unit, reset switch with dummy,
        gain switches on the vint side
@@ -321,24 +341,52 @@ decks are not kept in the project.
      - NMOS diode for ibias, three 5 uA sinks, vmid divider of res_high_po
      - sinks 4.89 to 5.02 uA, vmid 0.275 vdda, 26 uA in all
    * - sequencer
-     - 76 sky130_fd_sc_hd cells (22 flip-flops, 12 delay cells)
-     - S1/S3 gap 3.3 ns at ff_hot to 4.6 ns at tt
+     - 66 sky130_fd_sc_hd cells, synchronous, every output registered
+     - co-simulated as RTL in the whole-channel benches, as transistors in
+       the power bench
 
+6  Layout
+=========
 
-6  Verification
+The integrator core is drawn by ``layout/integ_core.py`` from device cells
+of the kit's generators, with its own MIM units, and checked by
+``signoff run signoff/integ_core.toml``: zero DRC errors in the KLayout deck
+and in Magic's full rules, an LVS match, and the test readback of the
+extracted core alone within +0.05 to +0.09% at every corner. The core is
+678.9 by 115.1 um.
+
+.. figure:: plots/integ_core_layout.png
+
+   The integrator core: Cc at the left, OTA1 in two rows, the C_F array in
+   its ring of dummies, and the switch pocket with the T-switch at the
+   right.
+
+The ten C_F units and C_test sit in a 4 by 4 common-centroid array inside a
+ring of 20 dummy units. Each MIM unit has its top-plate contacts at one edge
+under a narrow metal 4 strap, so the extracted parasitic across a unit is
+0.66 fF. The input pair is interdigitated ABBAABBA with end dummies, and the
+mirror, cascodes and sinks ABBA with end dummies. X stays on metal 4 inside
+the switch pocket, where Sin, S2 and their dummies share a p-well over deep
+n-well at vcmd, and vcmd ties shield it from the control lines, each of
+which couples 0.16 fF or less to X.
+
+7  Verification
 ===============
 
-Every row is judged by ``signoff run signoff/bilclamp.toml`` from the benches
-in ``bench/``, at tt, ss_cold and ff_hot, with 40 mismatch samples at ss_cold
-where a row asks for them. Figures come from the schematic. ngspice has no
-periodic noise analysis, so the noise figure is a .noise estimate of the
-integrating state times sqrt(2), as the specification defines it, and the
-sampled figure is a further estimate from the wideband noise at vint.
+Every row is judged by ``signoff run`` on ``signoff/bilclamp.toml`` and
+``signoff/integ_core.toml`` from the benches in ``bench/``, at tt, ss_cold
+and ff_hot, with 40 mismatch samples at ss_cold where a row asks for them.
+ngspice has no periodic noise analysis, so the noise figure is a .noise
+estimate of the integrating state times sqrt(2), as the specification
+defines it, and the sampled figure is a further estimate from the wideband
+noise at vint.
 
-The benches are listed below. Block benches drive the switch controls
-through 1 kOhm with 2 ns edges and start from the operating point with Sin,
-S1 and S2 closed, so the pad starts at the OTA1 balance. The whole-channel
-benches start from rst_n with the sequencer as transistors.
+Block benches drive the switch controls through 1 kOhm with 2 ns edges and
+start from the operating point with Sin, S1 and S2 closed. The chain and
+restore benches run the sequencer's RTL in Icarus through d_cosim, with
+bridges of 0.2 ns edges and 1 kOhm, and start in the restore state. The
+power bench and ``make chain-gates`` run the synthesised sequencer as
+kit-cell transistors.
 
 .. list-table::
    :header-rows: 1
@@ -358,47 +406,58 @@ benches start from rst_n with the sequencer as transistors.
      - vos_mv
      - pad minus vcmd 7.5 us after Sin closes, 40 samples, a railed vint fails
    * - reset
-     - err_mv, vm_min_v
+     - err_mv, vm_min_v, gap_ns
      - vint minus vcmd 2 us after reset begins, both C_F and both signs
    * - testcap
      - err_pct
      - C_F = 1 pF readback of a 1 V in 50 us ramp, less a frame without it
    * - leakage
      - ileak_pa
-     - CDS current with the input open at 70 C, gmin 1e-15 S
+     - CDS current with the input open at 70 C, gmin 1e-15 S, slope to the
+       rail where a leak takes vint out of range
    * - power
      - p_mw
-     - supply power over frame 1 of the channel with its sequencer
+     - supply power over the ten cycles of frame 0, with checks of sin,
+       rst_int and restore
    * - loops
      - pm_int_deg, pm_rst_deg, pm_post_deg
      - Tian probe at each OTA output, electrode 0, 4.7 and 47 pF
    * - chain
-     - err_pct, ioffset_pa, frames_to_valid
-     - the channel with its sequencer from rst_n, +200 pA step in frame 2
+     - err_pct, ioffset_pa, pedestal_mv, vint_err_pct, frames_to_valid
+     - the channel from rst_n, +200 pA step in frame 4
+   * - restore
+     - err_pct, frames_to_valid, vint_margin_mv
+     - the chain with -8, 0 and +8 mV at OTA1's reference, and after a
+       vcmd step made under rst_n
 
-The planted fault ``tests/faults/s3_to_vssa.patch`` ties S3 to vssa, so S2
-leaks with vcmd across it. It must fail the leakage row. Single runs of the
-fault at tt read 73 and 1413 pA against the 2 pA row.
+Two faults are planted. ``s3_to_vssa`` ties S3 to vssa in the schematic and
+the layout alike and must fail the leakage row, and it reads 30 pA to
+18 nA there. ``x_spine_short`` cuts the summing node's spine in the C_F
+array short of its upper bar and must fail LVS of the drawn core.
 
 .. figure:: plots/chain_tt.png
 
-   The channel from rst_n at tt with a +200 pA step at 105 us.
+   The channel from rst_n at tt with a +200 pA step in frame 4 (sign-off
+   run of commit 464e1b1, extracted core).
 
 .. figure:: plots/linearity.png
 
-   Deviation of the CDS current from its best-fit line.
+   Deviation of the CDS current from its best-fit line (sign-off run of
+   commit 464e1b1, extracted core, other blocks schematic).
 
-7  Open items
+8  Open items
 =============
 
 The items below are not built or not met yet. Each stands in
 ``signoff/pending`` with its reason.
 
-Every row of the specification that is not built yet stands there: the
-real-number model and its agreement with the transistors, the sequencer's
-self-checking bench, its reset test and its OpenROAD flow, the drawn and
-extracted integrator core with its configuration of kind analog, and the
-planted faults of the model, the layout and the logic. The architecture's block
-targets that are missed (the 1/f corner of OTA1, its white noise at ff_hot,
-its margin alone with 5.5 pF, the zero-input current) and the length of a
-sign-off run are listed there too, each with its figure.
+The real-number model and its agreement with the transistors, the
+sequencer's self-checking bench, its reset test and its OpenROAD flow, and
+the planted faults of the model and the logic are not built yet. The
+architecture's block targets that are missed are the 1/f corner of OTA1
+(8.5 to 11.5 kHz against 2 kHz), its white noise at ff_hot (6.2 to
+6.4 nV/rtHz against 6), its margin alone with 5.5 pF (43 degrees at
+ff_hot), and the resistance of S1 and S2 (1.92 kOhm at ss_cold and vcmd
+0.7 V against 500 Ohm). The rows that these targets serve are met. The
+runs at the crossings of the ranges and the one-off runs are recorded
+separately, with the targets that they miss.

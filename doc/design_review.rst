@@ -8,10 +8,11 @@ bilclamp design review
 The channel architecture was reviewed before design by reviewers who had no
 part in it and were given only the specification and the architecture.
 Findings R1 to R14 come from that review and its reading of the revised
-architecture, and S1 and S2 from a later reading of both documents. The table
-keeps each finding with its failing case, the fix that the design carries and
-the test or run that covers it. Results are from the schematic, by the run
-named below the table.
+architecture, S1 and S2 from a later reading of both documents, and R15 to
+R19 from a reading of the amendments made after the first whole-channel
+runs. The table keeps each finding with its failing case, the fix that the
+design carries and the test or run that covers it, by the run named below
+the table.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +42,14 @@ named below the table.
        T-switch opens S2 first while S1 holds M, and S2's dummy is sized on
        the extracted core.
      - chain bench prints ioffset_pa and pedestal_mv
-     - RESULT_R2
+     - pedestal_mv 0.3 to 1.7 mV, ioffset_pa 0.69 to 0.71 pA (chain, extracted core)
    * - R3
      - The reset switch cannot meet 400 Ohm and 3 fC together.
      - serious
      - The reset loop drives only X through S1 and S2, and S2 and Sin are
        sized for resistance at ss_cold and charge at ff_hot, with dummies.
      - reset bench at both vcmd and every corner, chain bench ioffset_pa
-     - RESULT_R3
+     - reset err_mv 0.006 to 0.019 mV; ioffset_pa under 0.8 pA
    * - R4
      - Node M floats below vssa during a half-period non-overlap.
      - serious
@@ -56,7 +57,7 @@ named below the table.
        and a MIM (see R18).
      - reset bench prints vm_min_v and gap_ns, held by rows above 0 V and
        within 2 to 10 ns
-     - RESULT_R4
+     - lowest M 0.13 V (ss_cold, vcmd 0.3 V); gaps 3.4 to 8.5 ns (extracted core)
    * - R5
      - The noise and loop benches have no valid operating point with the
        electrode returned to vssa, and the default gmin reads as leakage.
@@ -72,7 +73,7 @@ named below the table.
      - vmid = 0.275 vdda, full scale of 300, 110 and 55 pA at G = 1, 5, 10.
      - ``make fullscale`` at G = 5 and 10, both signs and both vcmd, at
        ss_cold
-     - RESULT_R6
+     - every node within its range, step errors -1.3 to -5.8% (schematic, before the drawn core, one-off runs record)
    * - R7
      - The first reset after rst_n has no defined state.
      - moderate
@@ -80,7 +81,7 @@ named below the table.
        low).
      - chain and restore benches from rst_n; the sequencer's reset bench is
        not built yet
-     - RESULT_R7
+     - chain and restore start from rst_n at every corner; op in the restore state
    * - R8
      - The readings include the electrode's standing current (7% of a 1 nA
        test ramp at vcmd 0.7 V).
@@ -88,7 +89,7 @@ named below the table.
      - Every reading is a stimulus frame less a frame without stimulus, and
        the tester ramp is 1 V in 50 us (2 nA).
      - testcap and chain benches
-     - RESULT_R8
+     - testcap err_pct -0.10 to +0.22% over corners and 40 samples; chain err_pct -1.80 to -2.68%
    * - R9
      - CI time was not shown.
      - moderate
@@ -96,7 +97,7 @@ named below the table.
        the sequencer's RTL, and the seconds of each bench are kept in the
        bench-time table.
      - bench-time table and the CI log
-     - RESULT_R9
+     - 17 minutes on 8 cores for the whole of .ci/run, about 107 CPU-minutes of benches
    * - R10
      - An arithmetic slip in the first plan.
      - minor
@@ -108,14 +109,14 @@ named below the table.
      - serious
      - Restore state while rst_n is low, with Sin, S2 and S3 closed.
      - chain and restore benches print frames_to_valid
-     - RESULT_R11
+     - frames_to_valid 3 at every corner, the three restore frames
    * - R12
      - The swing table left out the standing current and the pedestal.
      - serious
      - The electrode returns to a bath at 0.5 V, and OTA1 keeps 85 dB over
        0.13 to 0.9 V.
      - linearity bench at both vcmd, ``make bath-vssa``
-     - RESULT_R12
+     - inl_pct 0.24 to 0.50%; chain with the bath at vssa -1.70 and -2.13% (schematic, one-off runs record)
    * - R13
      - The pedestal budget contradicted its residue target, and a half-size
        dummy sized in a block bench is wrong with the sequencer's edges.
@@ -123,7 +124,7 @@ named below the table.
      - The dummies of S2 and Sin are sized with the co-simulated sequencer's
        edges on the extracted core.
      - chain bench ioffset_pa and pedestal_mv
-     - RESULT_R13
+     - ioffset_pa 0.69 to 0.71 pA against the 5 pA target
    * - R14
      - The sampled noise missed the charge that Sin samples, and e_w rises at
        ff_hot.
@@ -131,7 +132,7 @@ named below the table.
      - e_w must hold 6 nV/rtHz at 70 C, and the sampled figure is printed at
        every corner.
      - noise bench at every corner, ``make transient-noise``
-     - RESULT_R14
+     - irn_sampled_pa 2.06 to 2.85 pA; transient estimate 1.87 and 2.00 pA at tt (schematic, one-off runs record); e_w 6.2 to 6.4 nV/rtHz at ff_hot, over 6 (pending)
    * - S1
      - After restore, an OTA1 offset of -4.5 mV leaves 212 fC on the pad that
        100 fF cannot absorb in one frame, so several frames read near zero.
@@ -139,7 +140,7 @@ named below the table.
      - The sequencer holds C_F at 1 pF for three restore frames with no
        strobes (see R17).
      - restore bench with -8, 0 and +8 mV at OTA1's reference
-     - RESULT_S1
+     - first valid reading -1.80 to -2.85% at -8, 0 and +8 mV, frame 3, vint margin 161 mV or more
    * - S2
      - The offset bench can pass a channel whose offset is beyond 8 mV,
        because a railed integrator compresses large offsets.
@@ -148,7 +149,7 @@ named below the table.
        and a sample whose vint is outside 0.1 to 1.0 V when the pad is read
        fails the run.
      - offset bench, 40 samples at ss_cold
-     - RESULT_S2
+     - vos_mv mean -/+ 3 sigma -2.12 to +2.20 mV over 40 samples at ss_cold (extracted core); no sample railed
    * - R15
      - A power bench from rst_n through the restore frames with the
        sequencer as transistors would take about 30 minutes, and a latch
@@ -158,7 +159,7 @@ named below the table.
        15 us, and the bench fails unless sin, rst_int and restore switch at
        their frame times.
      - power bench, bench-time table
-     - RESULT_R15
+     - 1.20 mW at tt, sin, rst_int and restore at their times; 325 s a run
    * - R16
      - OTA1's reference was the vcmd net of integ_core, so an offset source
        on vcmd moved the restore target too and repeated the 0 mV case.
@@ -167,7 +168,7 @@ named below the table.
        to vcmd in the channel top, and the restore bench puts -8, 0 and
        +8 mV in that join. Project rows hold the restore.
      - restore bench and its rows
-     - RESULT_R16
+     - restore_readback -1.80 to -2.85% over 18 runs
    * - R17
      - After a vcmd step from 0.7 to 0.3 V with OTA1 at -8 mV, 376 fC must
        be absorbed, and one or two frames at 1 pF leave no margin.
@@ -175,7 +176,7 @@ named below the table.
      - Three restore frames at 1 pF, after rst_n and after a vcmd change
        made under rst_n.
      - restore bench with the vcmd step, vint_margin_mv
-     - RESULT_R17
+     - -1.81 to -2.71% after the step, vint margin 161 mV or more
    * - R18
      - S3 closed one gap after S1 and S2 opened, so M floated while they
        released their charge.
@@ -188,7 +189,7 @@ named below the table.
        start of reset.
      - reset bench vm_min_v and gap_ns, restore bench at -8 and +8 mV,
        chain bench pedestal_mv
-     - RESULT_R18
+     - gaps 3.4 to 8.5 ns, lowest M 0.13 V, -8 mV costs under 0.2% of the reading
    * - R19
      - The chain rows would judge a circuit that the lock's heading did not
        name, and a chain with the sequencer as transistors takes about an
@@ -198,12 +199,8 @@ named below the table.
        sequencer as co-simulated RTL. ``make chain-gates`` runs the chain at
        tt with the sequencer as transistors and records its result.
      - ``make chain-gates``, bench-time table
-     - RESULT_R19
+     - co-simulated and transistor sequencers agree within 0.02% of the step (bench run times, section 2)
 
-The results are those of the whole sign-off run of 2026-12-20 (``signoff run
-signoff/bilclamp.toml`` in a clean clone), except the chain figures
-(ioffset_pa, err_pct, frames_to_valid), which come from one run of the
-chain deck at tt at reltol = 1e-5 outside the sign-off, because the chain
-runs of the whole run hit its 30-minute time-out, S1, which comes from one
-chain run at tt at default tolerances outside CI, and the e_w figure of R14,
-from the ota deck.
+The results are those of the whole sign-off run of 2026-12-21 (``.ci/run``
+in a clean clone of commit 464e1b1), on the extracted integrator core with
+the other blocks as schematics, except where a row names another run.

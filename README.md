@@ -28,37 +28,45 @@ with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
 ## Results
 
 The table gives the specification's rows as the last whole sign-off run
-printed them (`signoff run signoff/bilclamp.toml`, run of 2026-12-20 in a clean clone of
-these sources). Every figure is from the schematic, simulated as
-transistors with junction areas and estimated wire loads, at the worst of
-the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and
-ff_hot (1.98 V, 70 C, res and cap low). No block is drawn yet, so no figure
-comes from an extracted layout.
+printed them (`.ci/run` in a clean clone of commit 464e1b1 on 2026-12-21,
+which runs `signoff run` on `signoff/bilclamp.toml` and
+`signoff/integ_core.toml`). The integrator core is drawn, extracted with
+Magic (capacitance only) and simulated as extracted in every row that
+contains it. The post amplifier, low-pass, follower and bias are not drawn
+yet and are simulated from their schematics with junction areas and
+estimated wire loads. Each figure is the worst of the corners tt (1.8 V,
+27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res
+and cap low).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| noise, irn_pa | at most 2.5 pA (stretch 1.5) | 1.14 pA | ff_hot, vcmd 0.7 V | met, stretch met |
-| linearity, inl_pct | at most 1% | 0.56% | ff_hot, vcmd 0.7 V | met |
-| clamp offset, vos_mv | mean -/+ 3 sigma within +/-8 mV | -2.69 mV | ss_cold, 40 samples | met |
-| reset, err_mv | at most 1 mV | 0.018 mV | ff_hot | met |
-| test readback, err_pct | +/-3%, corners and 40 samples | -0.16% | ss_cold, sample 38 | met |
-| leakage, ileak_pa | at most 2 pA at 70 C | 0.001 pA | ff_hot | met |
-| power, p_mw | at most 1.6 mW at tt | 1.20 mW | tt | met |
-| chain, typical, err_pct | +/-10% at tt | -0.39% | tt | met in one run outside sign-off; the clean-clone run timed out |
-| chain, err_pct | +/-10% at every corner | -0.39 at tt% | tt only | not measured: the clean-clone run timed out at 30 minutes, and ss_cold and ff_hot have not run at reltol = 1e-5 |
-| integrate, reset and post-amplifier margins | at least 45 degrees | 87.9, 73.1 and 58.1 degrees | ff_hot | met |
-| model agreement, logic bench, reset test, flow | as locked | not built | | pending |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| noise, irn_pa | at most 2.5 pA (stretch 1.5) | 1.14 pA | ff_hot, vcmd 0.7 V | extracted core, other blocks schematic | met, stretch met |
+| linearity, inl_pct | at most 1% | 0.50% | ff_hot, vcmd 0.7 V | extracted core, other blocks schematic | met |
+| clamp offset, vos_mv | mean -/+ 3 sigma within +/-8 mV | +2.20 mV | ss_cold, 40 samples | extracted core | met |
+| reset, err_mv | at most 1 mV | 0.019 mV | ff_hot | extracted core | met |
+| test readback, err_pct | +/-3%, corners and 40 samples | +0.22% | ss_cold, sample 11 | extracted core | met |
+| leakage, ileak_pa | at most 2 pA at 70 C | 0.003 pA | ff_hot | extracted core | met |
+| power, p_mw | at most 1.6 mW at tt | 1.20 mW | tt | extracted core, sequencer as transistors | met |
+| chain, typical, err_pct | +/-10% at tt | -1.96% | tt | extracted core, sequencer co-simulated | met |
+| chain, err_pct | +/-10% at every corner | -2.68% | ff_hot | extracted core, sequencer co-simulated | met |
+| integrate, reset and post-amplifier margins | at least 45 degrees | 87.9, 73.1 and 58.1 degrees | ff_hot | schematic | met |
+| drawn core: DRC, LVS, test readback alone | zero errors, match, +/-3% | 0, match, +0.09% | tt, vcmd 0.7 V | extracted core | met (SIGNOFF PASS) |
+| model agreement, logic bench, reset test, flow | as locked | not built | | | pending |
 
-Beside the rows, the chain bench reads a zero-input current of -0.7 (tt, reltol = 1e-5) pA
-and needs one frame after rst_n before the first valid reading, and the
-sampled noise estimate is 2.09 to 2.88 pA.
+The project's own rows hold the restore and the T-switch. With -8, 0 and
++8 mV between vcmd and OTA1's reference, at both vcmd and after a vcmd step
+from 0.7 to 0.3 V, the first valid reading of a +200 pA step is -1.80 to
+-2.85% off, it comes in frame 3 after rst_n, and vint ends the restore at
+least 161 mV inside its range. The T-switch's gaps are 3.4 to 8.5 ns and its
+middle node stays at 0.13 V or more. Beside the rows, the chain reads a
+pedestal of 0.3 to 1.7 mV and a zero-input current of 0.69 to 0.71 pA, the
+integrator's own share of the step error (vint_err_pct) is -1.12 to -2.09%,
+of which 0.66% is the extracted parasitic across C_F, and the sampled noise
+estimate is 2.06 to 2.85 pA.
 
-The chain rows come from one run of the chain deck at tt at reltol = 1e-5
-outside the sign-off. In the whole clean-clone run the three chain runs hit
-signoff's 30-minute time-out, because the sequencer's flip-flops need
-reltol = 1e-5 in ngspice. The chain bench now has 60 minutes, and that run
-has not been repeated yet. The open items, with their reasons, are listed in
-`signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
+A whole run of `.ci/run` takes 17 minutes on 8 cores (doc/bench_times.rst).
+The open items, with their reasons, are listed in `signoff/pending`, which
+CI prints. The datasheet is `doc/datasheet.rst`.
 
 ## Set-up and use
 
