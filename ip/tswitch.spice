@@ -69,8 +69,8 @@ xs2  m    s2   x    vcmd sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16 
 * Dummy on x, clocked in antiphase. It closes one inverter delay before S2
 * opens, so the loop takes part of its charge and half of S2 is too little.
 * The chain bench on the extracted core set its gate area, on a long
-* channel for less overlap: -4.1 to +2.9 mV of pedestal at every corner
-* and vcmd.
+* channel for less overlap: -4.7 to +1.7 mV of pedestal over the corners
+* and both vcmd.
 xs2d x    s2b  x    vcmd sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- S3, m to vcmd
