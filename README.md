@@ -59,10 +59,10 @@ from 0.7 to 0.3 V, the first valid reading of a +200 pA step is -1.80 to
 -2.85% off, it comes in frame 3 after rst_n, and vint ends the restore at
 least 161 mV inside its range. The T-switch's gaps are 3.4 to 8.5 ns and its
 middle node stays at 0.13 V or more. Beside the rows, the chain reads a
-pedestal of 0.3 to 1.7 mV and a zero-input current of 0.69 to 0.71 pA, the
-integrator's own share of the step error (vint_err_pct) is -1.12 to -2.09%,
-of which 0.66% is the extracted parasitic across C_F, and the sampled noise
-estimate is 2.06 to 2.85 pA.
+pedestal of 0.3 to 1.7 mV and a zero-input current of 0.69 to 0.71 pA at
+vcmd 0.3 V, the integrator's own share of the step error (vint_err_pct) is
+-1.12 to -2.09%, of which 0.66% is the extracted parasitic across C_F, and
+the sampled noise estimate is 2.06 to 2.85 pA.
 
 A whole run of `.ci/run` takes 17 minutes on 8 cores (doc/bench_times.rst).
 The open items, with their reasons, are listed in `signoff/pending`, which
