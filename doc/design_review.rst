@@ -73,7 +73,7 @@ the table.
      - vmid = 0.275 vdda, full scale of 300, 110 and 55 pA at G = 1, 5, 10.
      - ``make fullscale`` at G = 5 and 10, both signs and both vcmd, at
        ss_cold
-     - every node within its range, step errors -1.3 to -5.8% (schematic, before the drawn core, one-off runs record)
+     - every node within its range, step errors -1.9 to -6.3% (extracted core, one-off runs record)
    * - R7
      - The first reset after rst_n has no defined state.
      - moderate
@@ -116,7 +116,7 @@ the table.
      - The electrode returns to a bath at 0.5 V, and OTA1 keeps 85 dB over
        0.13 to 0.9 V.
      - linearity bench at both vcmd, ``make bath-vssa``
-     - inl_pct 0.24 to 0.50%; chain with the bath at vssa -1.70 and -2.13% (schematic, one-off runs record)
+     - inl_pct 0.24 to 0.50%; chain with the bath at vssa -2.27 and -2.63% (extracted core, one-off runs record)
    * - R13
      - The pedestal budget contradicted its residue target, and a half-size
        dummy sized in a block bench is wrong with the sequencer's edges.

@@ -12,14 +12,15 @@ with one ngspice run at a time on one thread, and writes the whole output to
 ``build/oneoff/NAME.txt``. The configuration ``oneoff/bilclamp_oneoff.toml``
 includes the channel's sign-off configuration and adds the two crossing
 corners and two benches. It lies outside ``signoff/``, so CI does not run it,
-and it eases no row. Sections 2 to 4 come from the schematic, simulated as
-transistors with junction areas and estimated wire loads. Section 5 comes
-from the extracted integrator core with the other blocks as schematics.
+and it eases no row. Section 4 comes from the schematic, simulated as
+transistors with junction areas and estimated wire loads. Sections 2, 3 and
+5 come from the extracted integrator core with the other blocks as
+schematics.
 
-Sections 2 to 4 were run on 2026-12-21 on commit 5041110, on the schematic,
-before the T-switch took its final switch order and before the integrator
-core was drawn. Section 5 was run again on commit 464e1b1 with the core
-extracted from its layout. The runs were made on a machine that was running
+Section 4 was run on 2026-12-21 on commit 5041110, on the schematic, before
+the T-switch took its final switch order and before the integrator core was
+drawn. Sections 2, 3 and 5 were run again on the same day on commit 464e1b1
+with the core extracted from its layout, eight runs at once. The runs were made on a machine that was running
 other simulations at the same time. The table lists each target with the
 wall-clock time of its run.
 
@@ -31,15 +32,15 @@ wall-clock time of its run.
      - Runs
      - Minutes
      - Result
-   * - ``make fullscale``
+   * - ``make fullscale`` (commit 464e1b1, extracted core)
      - 4 transients at ss_cold
-     - 2.5
-     - every node within its range, step errors -1.3 to -5.8%
-   * - ``make bath-vssa``
+     - 6
+     - every node within its range, step errors -1.9 to -6.3%
+   * - ``make bath-vssa`` (commit 464e1b1, extracted core)
      - 4 chain runs at tt
-     - 2.3
+     - 2
      - chain row met with the bath at vssa
-   * - ``make transient-noise``
+   * - ``make transient-noise`` (commit 5041110, schematic)
      - 2 noise runs and 2 transient estimates at tt
      - 20.6
      - 1.87 and 2.00 pA against irn_sampled_pa of 2.34 and 2.46 pA
@@ -77,23 +78,23 @@ extremes of both full-scale frames over all four cases.
      - Status
    * - vpost less vmid (0.4455 V)
      - -280 to +280 mV
-     - -193.5 mV
-     - +193.8 mV
+     - -192.9 mV
+     - +194.0 mV
      - met
    * - vint
      - 0.17 to 0.84 V
-     - 0.264 V
-     - 0.738 V
+     - 0.256 V
+     - 0.732 V
      - met
    * - follower input (vlpf)
      - 0.15 to 0.75 V
      - 0.254 V
-     - 0.642 V
+     - 0.644 V
      - met
    * - out
      - 0.6 to 1.45 V
-     - 0.923 V
-     - 1.309 V
+     - 0.924 V
+     - 1.310 V
      - met
 
 Each case gave the readings below. Currents are in pA, the errors in percent
@@ -119,57 +120,56 @@ released.
    * - 5
      - 0.3
      - 110
-     - 19.25
-     - 108.05
-     - -107.31
-     - -1.34
-     - -2.64
-     - 192.7
-     - -191.2
-     - 0.99
+     - 19.14
+     - 107.43
+     - -106.75
+     - -1.90
+     - -3.17
+     - 191.6
+     - -190.2
+     - 0.97
    * - 5
      - 0.7
      - 110
-     - -19.58
-     - 108.50
-     - -105.58
-     - -1.47
-     - -4.45
-     - 193.8
-     - -187.1
-     - -1.25
+     - -19.16
+     - 108.22
+     - -104.72
+     - -2.02
+     - -4.93
+     - 193.5
+     - -185.4
+     - -0.98
    * - 10
      - 0.3
      - 55
-     - 19.19
-     - 53.71
-     - -54.10
-     - -1.37
-     - -2.28
-     - 191.3
-     - -193.5
-     - 1.85
+     - 18.99
+     - 53.32
+     - -53.90
+     - -1.91
+     - -2.81
+     - 189.8
+     - -192.9
+     - 1.67
    * - 10
      - 0.7
      - 55
-     - -19.71
-     - 54.17
-     - -52.68
-     - -1.49
-     - -5.81
-     - 193.4
-     - -186.6
-     - -2.77
+     - -19.26
+     - 54.21
+     - -52.08
+     - -2.04
+     - -6.25
+     - 194.0
+     - -184.1
+     - -2.19
 
 All four cases pass. At G = 10 the post-amplifier output stays within 194 mV
 of vmid, 86 mV inside its range, and the pedestal left at the release is under
-3 mV against the 5 mV of the channel architecture, section 5.4. Every step
+2.2 mV against the 5 mV of the channel architecture, section 5.4. Every step
 error is negative and within the 10% of the main-function rows. The largest
-errors fall on the negative step at vcmd 0.7 V, which is 4.0 pA at G = 5 and
-2.0 pA at G = 10. The target runs ss_cold alone. At the cap-low corner C_F is
-about 24% smaller than here (86.6 fF at slow_cold_high_supply), so the same
-currents would swing vpost by about 256 mV, an estimate that no run has
-checked.
+error falls on the negative step at G = 10 and vcmd 0.7 V, 3.4 pA. The
+target runs ss_cold alone. At the cap-low corner C_F is about 24% smaller
+than here, so the same currents would swing vpost by about 256 mV, an
+estimate that no run has checked.
 
 3  Bath at vssa
 ===============
@@ -197,40 +197,38 @@ The table gives the chain figures at tt. The chain rows hold err_pct within
      - Status
    * - 0
      - 0.3
-     - -1.70
-     - 0.55
-     - 11.95
+     - -2.27
+     - 1.52
+     - 0.64
      - 3
      - met
    * - 0
      - 0.7
-     - -2.13
-     - -1.74
-     - -1.01
+     - -2.63
+     - 2.71
+     - -2.93
      - 3
      - met
    * - 0.5
      - 0.3
-     - -1.38
-     - -0.66
-     - 11.96
+     - -1.96
+     - 0.69
+     - 0.64
      - 3
      - met
    * - 0.5
      - 0.7
-     - -1.72
-     - -2.30
-     - -1.01
+     - -2.25
+     - 1.87
+     - -2.93
      - 3
      - met
 
 The bath at vssa moves the readback error by 0.4 points at most and the
-zero-input current by under 1.3 pA. Over the two readback frames vint stays
-between 0.239 and 0.735 V, read from the waveform file that the chain bench
-writes. The +200 pA step flows into the pad, against the standing current, so
-this run does not reach the case of finding R12 of the design review, 300 pA
-leaving the pad on top of 70 pA standing. No bench with a settable bath
-covers that case yet.
+zero-input current by under 1 pA. The +200 pA step flows into the pad,
+against the standing current, so this run does not reach the case of
+finding R12 of the design review, 300 pA leaving the pad on top of 70 pA
+standing. No bench with a settable bath covers that case yet.
 
 4  Sampled noise
 ================
