@@ -4,9 +4,8 @@
 * ============================================================================
 * Full scale counts the whole input current, so each full-scale level is the
 * full scale less the electrode's standing current from the bath.
-* reltol = 1e-5, because at the default the edges of s1 and s2 in the
-* T-switch resolve in either order from frame to frame, which moves the
-* reset pedestal by some 20 mV at vint.
+* reltol = 1e-5, because at the default tolerances the reset pedestal was
+* seen to move by some 20 mV at vint from frame to frame.
 .param vcmd=0.3 gain=5 vbath=0.5
 .option reltol=1e-5
 .include ../ip/channel.spice
