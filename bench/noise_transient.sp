@@ -6,8 +6,8 @@
 * one seeded trrandom source in OTA1's reference input carries the white
 * noise that .noise of the same circuit refers to that input. Every frame is
 * read through the whole analog path and the ADC samplers.
-* reltol = 1e-5, because at the default the T-switch edges resolve in either
-* order from frame to frame, and identical frames then read a few pA apart.
+* reltol = 1e-5, because at the default tolerances identical frames were
+* seen to read a few pA apart.
 .param vcmd=0.3
 .option reltol=1e-5 gmin=1e-15
 .include ../ip/channel.spice
