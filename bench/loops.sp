@@ -124,5 +124,8 @@ echo "pm_post_deg = $&pm6"
 echo "pm_post_deg = $&pm7"
 echo "pm_post_deg = $&pm8"
 echo "pm_post_deg = $&pm9"
+
+* loop gain for the datasheet plot
+wrdata loop_gain.txt mag1 phase1 mag3 phase3 mag7 phase7
 .endc
 .end

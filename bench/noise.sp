@@ -60,5 +60,10 @@ let folded = 1e12*100f*onoise_total*sqrt(2*share)/39u
 let sampled = sqrt($row^2 + folded^2)
 echo "irn_folded_pa = $&folded"
 echo "irn_sampled_pa = $&sampled"
+
+* spectrum at the pad for the datasheet plot
+noise v(out) iin dec 20 10 100k
+setplot noise5
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

@@ -67,6 +67,50 @@ def linearity_plot(folders, label):
     plt.close(figure)
 
 
+def noise_plot(folders, label):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for folder in folders:
+        data = np.loadtxt(folder / "noise_spectrum.txt")
+        # two CDS samples, as in the noise row
+        axis.loglog(data[:, 0], 1e15 * np.sqrt(2) * data[:, 1], label=folder.name)
+    axis.axvspan(100, 5e3, color="grey", alpha=0.15, label="100 Hz to 5 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred current (fA/rtHz)")
+    axis.set_title("Noise at the pad, .noise estimate of the integrating state x sqrt(2)\n"
+                   "(extracted core, other blocks schematic)", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.text(0.01, 0.01, label, fontsize=6)
+    figure.tight_layout()
+    figure.savefig(OUT / "noise.png", dpi=110)
+    plt.close(figure)
+
+
+def loop_plot(folder, label):
+    data = np.loadtxt(folder / "loop_gain.txt")
+    frequency = data[:, 0]
+    loops = [("integrate, 100 fF", 1), ("integrator reset", 5), ("post-amplifier reset, G = 1", 9)]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.6))
+    for name, column in loops:
+        magnitude, phase = data[:, column], data[:, column + 2]
+        top.semilogx(frequency, 20 * np.log10(magnitude), label=name)
+        bottom.semilogx(frequency, phase, label=name)
+    top.axhline(0, color="grey", linestyle=":")
+    bottom.axhline(-180, color="grey", linestyle=":")
+    top.set_ylabel("loop gain (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.set_title(f"Loop gain, {folder.name} (schematic)", fontsize=9)
+    top.legend(fontsize=7)
+    top.grid(True, which="both", linewidth=0.3)
+    bottom.grid(True, which="both", linewidth=0.3)
+    figure.text(0.01, 0.01, label, fontsize=6)
+    figure.tight_layout()
+    figure.savefig(OUT / "loop_gain.png", dpi=110)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help="the spec folder of a signoff run")
@@ -76,11 +120,17 @@ def main(argv=None):
 
     chain = args.run / "chain" / "tt"
     lines = sorted((args.run / "linearity").glob("*"))
+    spectra = sorted((args.run / "noise").glob("tt_*"))
+    loop = args.run / "loops" / "ff_hot_celec_4.7e-11"
     if not (chain / "chain_wave.txt").is_file() or not lines:
         sys.exit(f"plots: no chain or linearity run under {args.run}")
+    if not spectra or not (loop / "loop_gain.txt").is_file():
+        sys.exit(f"plots: no noise spectrum or loop gain under {args.run}")
     label = args.label or f"from {args.run}"
     chain_plot(chain, label)
     linearity_plot(lines, label)
+    noise_plot(spectra, label)
+    loop_plot(loop, label)
 
 
 if __name__ == "__main__":
