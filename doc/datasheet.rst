@@ -23,270 +23,7 @@ A positive current flows into the pad. Full scale is +/-300 pA at
 C_F = 100 fF and G = 1. A 100 fF test capacitor on X injects
 C_test dV/dt when a tester ramps its far plate (tramp) during test mode.
 
-2  Pins
-=======
-
-The channel top ``bilclamp_channel`` in ``ip/channel.spice`` has these pins.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 12 74
-
-   * - Pin
-     - Type
-     - Function
-   * - vdda, vssa
-     - supply
-     - analog supply, 1.62 to 1.98 V
-   * - vddd, vssd
-     - supply
-     - sequencer supply, the same voltage, joined outside the channel
-   * - in
-     - analog
-     - electrode pad, clamped at vcmd
-   * - vcmd
-     - analog in
-     - command voltage, 0.3 to 0.7 V
-   * - ibias
-     - analog in
-     - 10 uA bias current sunk by the channel
-   * - tramp
-     - analog in
-     - tester ramp for the far plate of C_test
-   * - out
-     - analog out
-     - follower output to the ADC
-   * - clk
-     - in
-     - 1 MHz clock, edges of 1.5 ns or faster
-   * - rst_n
-     - in
-     - active low, holds the restore state
-   * - cf_sel
-     - in
-     - 0 selects 100 fF, 1 selects 1 pF, taken at the next frame start
-   * - gain1, gain0
-     - in
-     - 00 gives G = 1, 01 gives G = 5, 10 gives G = 10
-   * - test
-     - in
-     - connects C_test to tramp from the next frame start
-   * - samp_i, samp_f
-     - out
-     - CDS strobes, the ADC samples on each falling edge
-
-3  Operation
-============
-
-3.1  Frame
-----------
-
-A frame is 50 clock cycles. The sequencer is synchronous, with every output
-registered, and drives the switches as listed below, in microseconds from
-the frame start. sin is registered on the falling clock edge and the other
-outputs on the rising edge.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Signal
-     - Closes
-     - High from
-     - Low from
-   * - sin
-     - Sin, pad to X
-     - 2.5
-     - 49.5
-   * - rst_int
-     - S1 (vint to M) and S2 (M to X), after the T-switch's gaps
-     - 0.0
-     - 2.0
-   * - rst_post
-     - post-amplifier reset
-     - 0.0
-     - 8.0
-   * - samp_i
-     - V_i strobe
-     - 9.0
-     - 10.0
-   * - samp_f
-     - V_f strobe
-     - 48.0
-     - 49.0
-
-cf_sel, gain and test are latched at each frame start.
-
-3.2  T-switch sequence
-----------------------
-
-The T-switch makes s1, s2 and s3 from rst_int and restore with two RC delays
-of a poly resistor and a MIM capacitor, so its gaps follow the res and cap
-corners. When rst_int rises, S3 opens and S1 and S2 close one gap later.
-When it falls, S2 opens first while S1 still holds M at vint, S3 closes one
-gap later, and S1 opens one gap after that. Node M is held by a closed
-switch whenever another switch releases its charge, and S3 never pulls on X
-through a closed S2, where X sits at vcmd plus the OTA1 offset. The reset
-bench prints the three gaps, which a row holds between 2 and 10 ns.
-
-3.3  Restore
-------------
-
-While rst_n is low, the sequencer holds restore high and rst_int low, so
-Sin, S2 and S3 are closed and S1 is open, and vcmd charges the pad and X
-directly. After rst_n rises, a two-stage synchroniser releases the
-sequencer, Sin opens on the next falling clock edge and frame 0 starts on
-the rising edge after it. restore falls one cycle into frame 0, once S1 has
-closed. Frames 0 to 2 run with C_F held at 1 pF and give no strobes, so the
-charge that OTA1's offset leaves on the 47 pF pad, 376 fC at the
-specification's 8 mV, is absorbed before the first valid frame, frame 3. A
-change of vcmd is made with rst_n low, and the same restore follows it.
-
-4  Electrical characteristics
-=============================
-
-.. _characteristics:
-
-The table gives every row of the specification with the worst figure of the
-whole sign-off run of 2026-12-21 (``.ci/run`` in a clean clone of commit
-464e1b1). The integrator core is simulated as extracted from its layout
-(capacitance only). The post amplifier, low-pass, follower and bias are
-simulated from their schematics with junction areas and estimated wire
-loads, and the loop margins from the schematic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 16 14 30 16
-
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Status
-   * - noise (irn_pa)
-     - at most 2.5 pA
-     - 1.14 pA
-     - ff_hot, vcmd 0.7 V
-     - met
-   * - noise, stretch
-     - at most 1.5 pA
-     - 1.14 pA
-     - ff_hot, vcmd 0.7 V
-     - met (gates nothing)
-   * - linearity (inl_pct)
-     - at most 1%
-     - 0.50%
-     - ff_hot, vcmd 0.7 V
-     - met
-   * - clamp offset (vos_mv)
-     - -8 to 8 mV, mean -/+ 3 sigma
-     - +2.20 mV
-     - ss_cold, vcmd 0.7 V, 40 samples
-     - met
-   * - reset (err_mv)
-     - at most 1 mV
-     - 0.019 mV
-     - ff_hot, vcmd 0.7 V
-     - met
-   * - test readback (err_pct)
-     - -3 to 3%
-     - +0.09%
-     - tt, vcmd 0.7 V
-     - met
-   * - test readback, mismatch
-     - -3 to 3%
-     - +0.22%
-     - ss_cold, 40 samples
-     - met
-   * - leakage (ileak_pa)
-     - at most 2 pA
-     - 0.003 pA
-     - ff_hot, 70 C
-     - met
-   * - power (p_mw)
-     - at most 1.6 mW
-     - 1.20 mW
-     - tt, sequencer as transistors
-     - met
-   * - chain, typical (err_pct)
-     - -10 to 10%
-     - -1.96%
-     - tt
-     - met
-   * - chain (err_pct)
-     - -10 to 10%
-     - -2.68%
-     - ff_hot
-     - met
-   * - integrate-phase margin
-     - at least 45 degrees
-     - 87.9 degrees
-     - ff_hot, no electrode
-     - met
-   * - reset-phase margin
-     - at least 45 degrees
-     - 73.1 degrees
-     - ff_hot
-     - met
-   * - post-amplifier margin
-     - at least 45 degrees
-     - 58.1 degrees
-     - ff_hot, reset phase
-     - met
-   * - model agreement
-     - -2 to 2%
-     - not built
-     -
-     - pending
-   * - logic bench, reset test, flow
-     - 0 failures, 0 unknowns, 0 violations, slack 0 ns or more
-     - not built
-     -
-     - pending
-
-The project's own rows and the figures that the benches print beside the
-rows are listed below, from the same run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 30 40
-
-   * - Figure
-     - Value
-     - Note
-   * - restore, first valid reading
-     - -1.80 to -2.85%
-     - +200 pA step with -8, 0 and +8 mV at OTA1's reference, both vcmd,
-       and after a vcmd step from 0.7 to 0.3 V (row: within 10%)
-   * - restore, frames_to_valid
-     - 3
-     - frames after rst_n that give no reading (row: at most 4)
-   * - restore, vint_margin_mv
-     - 161 mV or more
-     - vint inside 0.13 to 0.90 V at the end of the last restore frame
-       (row: at least 50 mV)
-   * - reset, gap_ns
-     - 3.4 to 8.5 ns
-     - each gap of the T-switch sequence (row: 2 to 10 ns)
-   * - reset, vm_min_v
-     - 0.13 V
-     - lowest voltage at M, ss_cold, vcmd 0.3 V (row: above 0 V)
-   * - irn_sampled_pa
-     - 2.06 to 2.85 pA
-     - estimate of the OTA1 noise folded into the two samples, two samples
-       and the 49% of their variance that falls in 100 Hz to 5 kHz
-   * - pedestal_mv
-     - 0.3 to 1.7 mV
-     - vint step when S1 opens in the first valid frame, vcmd 0.3 V
-   * - ioffset_pa
-     - 0.69 to 0.71 pA
-     - zero-input CDS current less the electrode's standing current
-   * - vint_err_pct
-     - -1.12 to -2.09%
-     - the step read from vint at the strobe times, which holds the
-       integrating loop's memory and the 0.66 fF of extracted parasitic
-       across C_F (0.66%)
-
-5  Blocks
+2  Blocks
 =========
 
 Each block is one SPICE subcircuit in ``ip/``. The table lists the main
@@ -344,9 +81,228 @@ while the blocks were designed, whose decks are not kept in the project.
      - 66 sky130_fd_sc_hd cells, synchronous, every output registered
      - co-simulated as RTL in the whole-channel benches, as transistors in
        the power bench
+3  Pins
+=======
 
-6  Layout
-=========
+The channel top ``bilclamp_channel`` in ``ip/channel.spice`` has these pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - vdda, vssa
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - vddd, vssd
+     - supply
+     - sequencer supply, the same voltage, joined outside the channel
+   * - in
+     - analog
+     - electrode pad, clamped at vcmd
+   * - vcmd
+     - analog in
+     - command voltage, 0.3 to 0.7 V
+   * - ibias
+     - analog in
+     - 10 uA bias current sunk by the channel
+   * - tramp
+     - analog in
+     - tester ramp for the far plate of C_test
+   * - out
+     - analog out
+     - follower output to the ADC
+   * - clk
+     - in
+     - 1 MHz clock, edges of 1.5 ns or faster
+   * - rst_n
+     - in
+     - active low, holds the restore state
+   * - cf_sel
+     - in
+     - 0 selects 100 fF, 1 selects 1 pF, taken at the next frame start
+   * - gain1, gain0
+     - in
+     - 00 gives G = 1, 01 gives G = 5, 10 gives G = 10
+   * - test
+     - in
+     - connects C_test to tramp from the next frame start
+   * - samp_i, samp_f
+     - out
+     - CDS strobes, the ADC samples on each falling edge
+4  Frame timing
+===============
+
+4.1  Frame
+----------
+
+A frame is 50 clock cycles. The sequencer is synchronous, with every output
+registered, and drives the switches as listed below, in microseconds from
+the frame start. sin is registered on the falling clock edge and the other
+outputs on the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Closes
+     - High from
+     - Low from
+   * - sin
+     - Sin, pad to X
+     - 2.5
+     - 49.5
+   * - rst_int
+     - S1 (vint to M) and S2 (M to X), after the T-switch's gaps
+     - 0.0
+     - 2.0
+   * - rst_post
+     - post-amplifier reset
+     - 0.0
+     - 8.0
+   * - samp_i
+     - V_i strobe
+     - 9.0
+     - 10.0
+   * - samp_f
+     - V_f strobe
+     - 48.0
+     - 49.0
+
+cf_sel, gain and test are latched at each frame start.
+
+4.2  T-switch sequence
+----------------------
+
+The T-switch makes s1, s2 and s3 from rst_int and restore with two RC delays
+of a poly resistor and a MIM capacitor, so its gaps follow the res and cap
+corners. When rst_int rises, S3 opens and S1 and S2 close one gap later.
+When it falls, S2 opens first while S1 still holds M at vint, S3 closes one
+gap later, and S1 opens one gap after that. Node M is held by a closed
+switch whenever another switch releases its charge, and S3 never pulls on X
+through a closed S2, where X sits at vcmd plus the OTA1 offset. The reset
+bench prints the three gaps, which a row holds between 2 and 10 ns.
+
+4.3  Restore
+------------
+
+While rst_n is low, the sequencer holds restore high and rst_int low, so
+Sin, S2 and S3 are closed and S1 is open, and vcmd charges the pad and X
+directly. After rst_n rises, a two-stage synchroniser releases the
+sequencer, Sin opens on the next falling clock edge and frame 0 starts on
+the rising edge after it. restore falls one cycle into frame 0, once S1 has
+closed. Frames 0 to 2 run with C_F held at 1 pF and give no strobes, so the
+charge that OTA1's offset leaves on the 47 pF pad, 376 fC at the
+specification's 8 mV, is absorbed before the first valid frame, frame 3. A
+change of vcmd is made with rst_n low, and the same restore follows it.
+5  Electrical characteristics
+=============================
+
+.. _characteristics:
+
+The table gives every row of the specification and of the project at each
+corner, as the range over the row's conditions, and over the mismatch
+samples where the row asks for them. The figures come from the whole
+sign-off run named in its first line. The integrator core is simulated as
+extracted from its layout (capacitance only). The post amplifier, low-pass,
+follower and bias are simulated from their schematics with junction areas
+and estimated wire loads, and the loop margins from the schematic. The
+column From names what each row simulates.
+
+.. include:: characteristics.rst
+
+The chain benches print further figures beside their rows, from the same
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Figure
+     - Value
+     - Note
+   * - pedestal_mv
+     - 0.3 to 1.7 mV
+     - vint step when S1 opens in the first valid frame, vcmd 0.3 V
+   * - ioffset_pa
+     - 0.69 to 0.71 pA
+     - zero-input CDS current less the electrode's standing current
+   * - vint_err_pct
+     - -1.12 to -2.09%
+     - the step read from vint at the strobe times, which holds the
+       integrating loop's memory and the 0.66 fF of extracted parasitic
+       across C_F (0.66%)
+   * - frames_to_valid
+     - 3
+     - frames after rst_n that give no reading, the three restore frames
+
+.. figure:: plots/chain_tt.png
+
+   The channel from rst_n at tt with a +200 pA step in frame 4 (chain bench,
+   extracted core, other blocks schematic).
+
+.. figure:: plots/linearity.png
+
+   Deviation of the CDS current from its best-fit line at every corner and
+   both vcmd (linearity bench, extracted core, other blocks schematic).
+
+6  Noise
+========
+
+ngspice has no periodic noise analysis, so the noise row is a .noise
+estimate. The noise bench holds the channel in its integrating state with
+the 47 pF electrode and refers the output noise from 100 Hz to 5 kHz to the
+pad, times sqrt(2) for the two samples of each reading, as the specification
+defines the figure. That figure, irn_pa, is 1.03 to 1.14 pA over the corners
+against the specification's 2.5 pA and its stretch goal of 1.5 pA.
+
+The .noise figure leaves out the wideband noise of OTA1 that each sample
+folds into the frame rate. The bench therefore also prints irn_sampled_pa,
+an estimate that adds the noise at vint from 5 kHz to 20 MHz, taken over
+the CDS interval at C_F = 100 fF, with two independent samples and the 49%
+of their variance that falls in 100 Hz to 5 kHz. It is 2.06 to 2.85 pA
+over the corners, and the real-number model draws its noise with that rms.
+A seeded transient estimate (``make transient-noise``, one-off runs record,
+schematic before the final T-switch) read 1.87 and 2.00 pA at tt against
+2.34 and 2.46 pA of irn_sampled_pa.
+
+.. figure:: plots/noise.png
+
+   Input-referred current noise density at the pad at tt, both vcmd (noise
+   bench, .noise estimate, extracted core, other blocks schematic).
+
+7  Stability
+============
+
+Each loop is broken at its OTA output by a Tian probe, with the loading of
+both sides kept, and its phase margin read at the first unity crossing. The
+integrating loop is judged at both C_F with 0, 4.7 and 47 pF of electrode,
+the integrator's reset loop with S1 and S2 in it, and the post amplifier in
+its amplify and reset phases at G = 1, 5 and 10. The lowest margins are
+87.9 degrees integrating, 73.1 degrees in reset and 58.1 degrees in the post
+amplifier's reset phase, all at ff_hot (schematic).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain of the integrating loop at 100 fF with the 47 pF electrode, the
+   integrator's reset loop and the post amplifier's reset loop at G = 1, at
+   ff_hot (loops bench, schematic).
+
+8  Real-number model
+====================
+
+The real-number model of the channel is not built yet.
+
+9  Sequencer
+============
+
+The sequencer's own bench, its reset test and its OpenROAD flow are not built
+yet.
+
+10  Layout
+==========
 
 The integrator core is drawn by ``layout/integ_core.py`` from device cells
 of the kit's generators, with its own MIM units, and checked by
@@ -369,9 +325,8 @@ mirror, cascodes and sinks ABBA with end dummies. X stays on metal 4 inside
 the switch pocket, where Sin, S2 and their dummies share a p-well over deep
 n-well at vcmd, and vcmd ties shield it from the control lines, each of
 which couples 0.16 fF or less to X.
-
-7  Verification
-===============
+11  Verification
+================
 
 Every row is judged by ``signoff run`` on ``signoff/bilclamp.toml`` and
 ``signoff/integ_core.toml`` from the benches in ``bench/``, at tt, ss_cold
@@ -435,18 +390,8 @@ the layout alike and must fail the leakage row, and it reads 30 pA to
 18 nA there. ``x_spine_short`` cuts the summing node's spine in the C_F
 array short of its upper bar and must fail LVS of the drawn core.
 
-.. figure:: plots/chain_tt.png
-
-   The channel from rst_n at tt with a +200 pA step in frame 4 (sign-off
-   run of commit 464e1b1, extracted core).
-
-.. figure:: plots/linearity.png
-
-   Deviation of the CDS current from its best-fit line (sign-off run of
-   commit 464e1b1, extracted core, other blocks schematic).
-
-8  Open items
-=============
+12  Open items
+==============
 
 The items below are not built or not met yet. Each stands in
 ``signoff/pending`` with its reason.
