@@ -81,6 +81,7 @@ while the blocks were designed, whose decks are not kept in the project.
      - 66 sky130_fd_sc_hd cells, synchronous, every output registered
      - co-simulated as RTL in the whole-channel benches, as transistors in
        the power bench
+
 3  Pins
 =======
 
@@ -132,6 +133,7 @@ The channel top ``bilclamp_channel`` in ``ip/channel.spice`` has these pins.
    * - samp_i, samp_f
      - out
      - CDS strobes, the ADC samples on each falling edge
+
 4  Frame timing
 ===============
 
@@ -197,6 +199,7 @@ closed. Frames 0 to 2 run with C_F held at 1 pF and give no strobes, so the
 charge that OTA1's offset leaves on the 47 pF pad, 376 fC at the
 specification's 8 mV, is absorbed before the first valid frame, frame 3. A
 change of vcmd is made with rst_n low, and the same restore follows it.
+
 5  Electrical characteristics
 =============================
 
@@ -325,6 +328,7 @@ mirror, cascodes and sinks ABBA with end dummies. X stays on metal 4 inside
 the switch pocket, where Sin, S2 and their dummies share a p-well over deep
 n-well at vcmd, and vcmd ties shield it from the control lines, each of
 which couples 0.16 fF or less to X.
+
 11  Verification
 ================
 
