@@ -103,6 +103,15 @@ module sequencer_tb;
         frame        = -1;
     end
 
+    // 11 is taken as G = 10, and gb never closes without ga
+    function automatic logic [1:0] gain_switches(input logic [1:0] code);
+        case (code)
+            2'b00:   return 2'b00;
+            2'b01:   return 2'b10;
+            default: return 2'b11;
+        endcase
+    endfunction
+
     always @(posedge clk) begin
         if (rst_n === 1'b1 && started) begin
             edges++;
@@ -119,8 +128,7 @@ module sequencer_tb;
             if (frame >= 0 && cycle == 0) begin
                 last_frame_start = $realtime;
                 expect_cf        = frame < RESTORE_FRAMES ? 1'b1 : cf_sel;
-                expect_ga        = |gain;
-                expect_gb        = gain[1];
+                {expect_ga, expect_gb} = gain_switches(gain);
                 expect_tst_en    = frame >= RESTORE_FRAMES ? test : 1'b0;
             end
         end
@@ -136,7 +144,7 @@ module sequencer_tb;
             //                       high from          low from
             SIN:      return time_us >=  2.5 && time_us < 49.5;
             RST_INT:  return time_us >=  0.0 && time_us <  2.0;
-            RESTORE:  return time_us >=  0.0 && time_us <  1.0;
+            RESTORE:  return time_us >=  0.0 && time_us <  1.0;  // frame 0 only
             RST_POST: return time_us >=  0.0 && time_us <  8.0;
             SAMP_I:   return time_us >=  9.0 && time_us < 10.0;
             SAMP_F:   return time_us >= 48.0 && time_us < 49.0;
@@ -182,7 +190,9 @@ module sequencer_tb;
     bit                 window_scheduled [MAX_WINDOWS];
     int                 window = -1;
 
-    always @(negedge rst_n) if (window < MAX_WINDOWS - 1) window++;
+    always @(negedge rst_n)
+        if (window < MAX_WINDOWS - 1) window++;
+        else fail("more restore requests than recorded windows");
 
     function automatic string position(input int half);
         if (rst_n !== 1'b1) return "restore state";
@@ -327,8 +337,8 @@ module sequencer_tb;
     // CDS reading through the channel model
     // ------------------------------------------------------------------------
 
-    // The model runs at its design values, which read about 2% low through
-    // the follower and the loop at V_i. Each condition alternates frames with
+    // The model runs at its design values, which read about 2% low at 100 fF
+    // through the follower and the loop at V_i. Each condition alternates frames with
     // and without the stimulus, so the electrode's standing current and the
     // offset cancel, and the mean difference is held to 10% of the stimulus,
     // the specification's limit for the same reading on transistors. The
@@ -426,8 +436,8 @@ module sequencer_tb;
         if (compared < MIN_COMPARED)
             fail($sformatf("only %0d restores compared with the power-up restore", compared));
 
-        if (failures > PRINT_LIMIT) $display("%0d further failures not printed", failures - PRINT_LIMIT);
         if (cds_conditions != 4) fail("not every CDS condition was read");
+        if (failures > PRINT_LIMIT) $display("%0d further failures not printed", failures - PRINT_LIMIT);
         $display("%0d half-period checks, %0d restores compared", checks, compared);
         $display("failures = %0d", failures);
         $finish;
