@@ -30,6 +30,9 @@ module sequencer #(
     // Reset synchroniser
     // ------------------------------------------------------------------------
 
+    // rst_n is also the restore request after a vcmd change. It enters the
+    // restore state at once, and its release is synchronised, so every
+    // restore runs the same frames as the one after power-up.
     logic reset_meta, run_n;
 
     always_ff @(posedge clk or negedge rst_n)
