@@ -140,15 +140,18 @@ module reset_tb;
             end
     end
 
-    // Outputs are judged from the first clock edge after rst_n falls, which
-    // leaves the gate netlist its propagation delay.
+    // Outputs are judged from 20 ns after rst_n falls, which leaves the gate
+    // netlist its propagation delay through the reset synchroniser.
+    localparam real SETTLE = 20.0;
+
     task automatic reset_case(input int k, input real delay_ns, input real low_ns);
         #(delay_ns);
         rst_n[k] = 1'b0;
         fork
             begin
-                @(clk);
+                #(SETTLE);
                 reset_seen[k] = 1'b1;
+                check_outputs();
             end
             begin
                 #(low_ns);
@@ -163,6 +166,7 @@ module reset_tb;
     // ------------------------------------------------------------------------
 
     initial begin
+        // rst_n unknown, then high, with the clock and the inputs running
         rst_n = 'x;
         #(2200.0);
         rst_n = '1;
@@ -174,9 +178,9 @@ module reset_tb;
                 $fatal(1, "case %0d: outputs %b are known before reset", k, outputs[k*OUTPUTS +: OUTPUTS]);
 
         fork
-            reset_case(0, 300.0, 3000.0);
-            reset_case(1, 800.0, 1300.0);
-            reset_case(2, 1700.0, 200.0);
+            reset_case(0,  600.0, 3000.0);
+            reset_case(1, 1100.0, 1300.0);
+            reset_case(2, 2100.0,  150.0);
         join
 
         #(RUN_FRAMES * FRAME_CYCLES * PERIOD);
