@@ -33,7 +33,7 @@
 //   lpf_tau          0.3e-6        low-pass time constant, s
 //   follower_gain    0.992         out over vlpf
 //   follower_shift   0.53          out at vlpf = 0, V
-//   noise_rms        2.5e-12       rms of one CDS reading from noise, A
+//   noise_rms        2.5e-12       rms of one CDS reading from noise at 100 fF, A
 //   t_cds            39e-6         CDS interval, s
 //   time_step        50e-9         update interval of the output, s
 
@@ -140,7 +140,7 @@ module bilclamp_channel (
     realtime t_last;
 
     // two-state, so an unknown control at the start reads as open
-    bit     sin_q, reset_q, restore_q, post_q, cf_q, ga_q, gb_q;
+    bit     sin_q, reset_q, restore_q, post_q, cf_q, ga_q, gb_q, strobe_q;
 
     function automatic real c_feedback();
         return cf_q ? 10.0 * c_unit : c_unit;
@@ -166,8 +166,11 @@ module bilclamp_channel (
         return loop_tau * ((c_in + c_feedback()) / c_feedback()) / ((c_in + c_unit) / c_unit);
     endfunction
 
-    function automatic real gaussian();
-        return $dist_normal(seed, 0, 1000000) / 1.0e6;
+    // noise_rms holds at 100 fF. The folded OTA1 noise, most of that figure,
+    // grows with the square root of the loop bandwidth, so it is scaled so at 1 pF.
+    function automatic real noise_charge();
+        return $dist_normal(seed, 0, 1000000) / 1.0e6 * noise_rms * $sqrt(loop_tau / tau())
+               * t_cds / $sqrt(2.0);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -177,7 +180,7 @@ module bilclamp_channel (
     // Each interval is advanced exactly for constant controls and current,
     // so a control edge or a change of i_in first closes the interval before.
     task automatic advance();
-        real h, c_in, i_pad, e_final, decay;
+        real h, c_in, i_pad, e_final, decay, v_start, rate;
         h      = ($realtime - t_last) * 1e-9;
         t_last = $realtime;
         if (h <= 0.0) return;
@@ -212,6 +215,7 @@ module bilclamp_channel (
         else v_int = clip(v_cmd + v_offset + pedestal - integ_gain() * (charge + noise) / c_feedback(),
                           vint_min, vint_max);
 
+        v_start = v_post;
         if (post_q) begin
             v_hold = v_int;
             v_post = v_mid;
@@ -219,7 +223,9 @@ module bilclamp_channel (
             v_post = clip(v_mid - post_gain() * (v_int - v_hold), vpost_min, vpost_max);
         end
 
-        v_lpf = v_post + (v_lpf - v_post) * $exp(-h / lpf_tau);
+        // low-pass taken exactly for vpost moving linearly over the interval
+        rate  = (v_post - v_start) / h;
+        v_lpf = v_post - rate * lpf_tau + (v_lpf - v_start + rate * lpf_tau) * $exp(-h / lpf_tau);
         v_out = follower_shift + follower_gain * v_lpf;
     endtask
 
@@ -227,12 +233,13 @@ module bilclamp_channel (
     // the release of the post amplifier and at the V_i strobe, so V_i and V_f
     // carry independent samples. Its rms, noise_rms, is the sampled figure of
     // the noise bench (irn_sampled_pa), which is the noise of one CDS reading.
+    // The rms of one draw is therefore noise_rms t_cds / sqrt(2) as charge.
     task automatic update_controls();
         bit sin_next;
         sin_next = sin;
         if (sin_next && !sin_q && !restore_q)
             error = c_electrode * (v_pad - v_cmd - v_offset) / (c_electrode + c_summing);
-        if (!rst_post && post_q) noise = gaussian() * noise_rms * t_cds / $sqrt(2.0);
+        if (!rst_post && post_q) noise = noise_charge();
         sin_q     = sin_next;
         reset_q   = rst_int;
         restore_q = restore;
@@ -274,9 +281,12 @@ module bilclamp_channel (
         update_controls();
     end
 
-    always @(negedge samp_i) begin
+    // The strobes bring the output up to date, so the ADC sees no stale value.
+    // The next noise draw follows the V_i sample, never precedes it.
+    always @(samp_i or samp_f) begin
         advance();
-        noise = gaussian() * noise_rms * t_cds / $sqrt(2.0);
+        if (strobe_q && !samp_i) noise = noise_charge();
+        strobe_q = samp_i;
     end
 
     always @(i_in) begin

@@ -61,7 +61,7 @@ module step_tb;
     // Strobes
     // ------------------------------------------------------------------------
 
-    always @(negedge samp_i) $display("sample i %0.4f %0.9f", $realtime / 1000.0, v_out);
-    always @(negedge samp_f) $display("sample f %0.4f %0.9f", $realtime / 1000.0, v_out);
+    always @(negedge samp_i) #0 $display("sample i %0.4f %0.9f", $realtime / 1000.0, v_out);
+    always @(negedge samp_f) #0 $display("sample f %0.4f %0.9f", $realtime / 1000.0, v_out);
 
 endmodule
