@@ -39,7 +39,12 @@ def figure(figures, name):
 
 def read_waves(path, count):
     """Time and count vectors written by ngspice's wrdata after linearize."""
-    data = np.loadtxt(path, ndmin=2)
+    if not path.read_text().strip():
+        raise FitError(f"{path}: empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as problem:
+        raise FitError(f"{path}: {problem}") from problem
     if data.shape[0] < 10 or data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
         raise FitError(f"{path}: expected {2 * count} finite columns")
     time = data[:, 0]
@@ -72,8 +77,8 @@ def cds_current(c_f, v_i, v_f, interval, gain=1.0):
 def ramp_lag(time, v_in, v_out, instant, span=1e-6):
     """Delay of a first-order lag on a ramp, (in - out) / d(out)/dt, in s."""
     rate = slope(time, v_out, instant - span, instant + span)
-    if rate == 0:
-        raise FitError("no ramp at the output")
+    if abs(rate) < 1.0:
+        raise FitError(f"no ramp at the output ({rate:g} V/s)")
     return (value_at(time, v_in, instant) - value_at(time, v_out, instant)) / rate
 
 

@@ -22,8 +22,8 @@
 //   pedestal         0             vint step when S1 opens, V
 //   i_offset         0             zero-input current into X while integrating, A
 //   i_leak           0             leakage into the pad, A
-//   vint_min         0.13          integrator output range, V
-//   vint_max         0.90
+//   vint_min         0.05          ends of OTA1's output swing, V
+//   vint_max         1.55
 //   v_mid            0.495         post-amplifier reference, V
 //   post_gain_1      1             post-amplifier gain at G = 1, 5 and 10
 //   post_gain_5      5
@@ -60,8 +60,8 @@ module bilclamp_channel (
     real pedestal        = 0.0;
     real i_offset        = 0.0;
     real i_leak          = 0.0;
-    real vint_min        = 0.13;
-    real vint_max        = 0.90;
+    real vint_min        = 0.05;
+    real vint_max        = 1.55;
     real v_mid           = 0.495;
     real post_gain_1     = 1.0;
     real post_gain_5     = 5.0;

@@ -22,6 +22,7 @@ DECKS = {
     "integ": ROOT / "bench/model/integ.sp",
     "leak":  ROOT / "bench/model/leak.sp",
     "post":  ROOT / "bench/model/post.sp",
+    "swing": ROOT / "bench/model/swing.sp",
     "noise": ROOT / "bench/noise.sp",
     "step":  ROOT / "bench/model/step.sp",
 }
@@ -174,6 +175,8 @@ def main():
     params.update(fit_integrator(*results["integ"], i_leak))
     params["i_leak"] = i_leak
     params.update(fit_post(results["post"][0]))
+    params["vint_min"] = figure(results["swing"][1], "vint_floor")
+    params["vint_max"] = figure(results["swing"][1], "vint_ceiling")
     params["noise_rms"] = 1e-12 * figure(results["noise"][1], "irn_sampled_pa")
     write_params(workdir / "model_params.txt", params)
 
@@ -190,6 +193,7 @@ def main():
              ("pedestal_mv", 1e3 * params["pedestal"]), ("i_offset_pa", 1e12 * params["i_offset"]),
              ("i_leak_pa", 1e12 * params["i_leak"]), ("integ_gain_100f", params["integ_gain_100f"]),
              ("integ_gain_1p", params["integ_gain_1p"]), ("loop_tau_us", 1e6 * params["loop_tau"]),
+             ("vint_min_v", params["vint_min"]), ("vint_max_v", params["vint_max"]),
              ("post_gain_1", params["post_gain_1"]), ("post_gain_5", params["post_gain_5"]),
              ("post_gain_10", params["post_gain_10"]), ("lpf_tau_us", 1e6 * params["lpf_tau"]),
              ("follower_gain", params["follower_gain"]), ("v_mid_v", params["v_mid"]),
@@ -200,7 +204,7 @@ def main():
     for name, value in shown:
         if not np.isfinite(value):
             raise FitError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value + 0.0:.6g}")
 
 
 if __name__ == "__main__":
