@@ -37,6 +37,9 @@
 //   t_cds            39e-6         CDS interval, s
 //   time_step        50e-9         update interval of the output, s
 
+// tst_en and C_test are not modelled, because the test readback is a
+// transistor-level row and no record of the model uses the tester ramp.
+
 module bilclamp_channel (
     input  logic sin, rst_int, restore, rst_post, tst_en, samp_i, samp_f, cf, ga, gb,
     input  real  i_in,    // electrode current into the pad, A
@@ -166,8 +169,9 @@ module bilclamp_channel (
         return loop_tau * ((c_in + c_feedback()) / c_feedback()) / ((c_in + c_unit) / c_unit);
     endfunction
 
-    // noise_rms holds at 100 fF. The folded OTA1 noise, most of that figure,
-    // grows with the square root of the loop bandwidth, so it is scaled so at 1 pF.
+    // noise_rms is the figure at 100 fF. Most of it is folded OTA1 noise, which
+    // grows with the square root of the loop bandwidth, so at 1 pF each draw
+    // is scaled by sqrt(loop_tau / tau).
     function automatic real noise_charge();
         return $dist_normal(seed, 0, 1000000) / 1.0e6 * noise_rms * $sqrt(loop_tau / tau())
                * t_cds / $sqrt(2.0);
@@ -232,8 +236,9 @@ module bilclamp_channel (
     // Sin closing shares the pad's charge with X. The noise is a fresh draw at
     // the release of the post amplifier and at the V_i strobe, so V_i and V_f
     // carry independent samples. Its rms, noise_rms, is the sampled figure of
-    // the noise bench (irn_sampled_pa), which is the noise of one CDS reading.
-    // The rms of one draw is therefore noise_rms t_cds / sqrt(2) as charge.
+    // the noise bench (irn_sampled_pa), the bench's estimate for 100 Hz to
+    // 5 kHz, and it is given to every CDS reading as white noise. One draw is
+    // therefore noise_rms t_cds / sqrt(2) of charge on C_F.
     task automatic update_controls();
         bit sin_next;
         sin_next = sin;
@@ -293,10 +298,5 @@ module bilclamp_channel (
         advance();
         current = i_in;
     end
-
-    // tst_en and C_test are not modelled, because the test readback is a
-    // transistor-level row and no record of the model uses the tester ramp.
-    logic unused_test;
-    assign unused_test = tst_en;
 
 endmodule
