@@ -48,6 +48,14 @@ wall-clock time of its run.
      - 11 benches at 2 crossings, 194 runs
      - 25
      - every row met; OTA, follower and loop-term targets missed
+   * - ``make events`` (commit 77babbc, model)
+     - 3 model fits, 27 events in Icarus
+     - 4
+     - every event read within -2.1% and its dwell to the frame
+   * - ``make linearity-full`` (commit 77babbc, model)
+     - 18 sweeps of 11 levels in Icarus
+     - 0.3
+     - no setting reaches the ends of the swing, gain errors -0.5 to -1.5%
 
 2  Full scale at G = 5 and 10
 =============================
@@ -600,3 +608,125 @@ slow_cold_high_supply.
 
 The sampled noise figure of the noise bench fell by 1% with the change of
 section 4.1, and at the sign-off corners it is 2.06 to 2.85 pA.
+
+7  Blocking events on the model
+===============================
+
+``make events`` replays blocking events on the real-number model of the
+channel, with the sequencer's RTL driving it in Icarus. The model's
+parameters come from ``signoff sim signoff/bilclamp.toml model --corner C
+--out build/model/C`` at each corner, which fits them from block decks with
+the integrator core extracted from its layout and the other blocks as
+schematics. Each event is a step of the electrode current of 250, 300 or
+350 pA held for 2, 10 or 50 ms, 3 ms after the end of the one before, and it
+starts 17 us into a frame. The electrode's standing current of 20 pA comes on
+top. The events run at C_F = 1 pF and G = 10, whose full scale of 550 pA is
+the smallest of the six settings that holds 370 pA of total current. At
+100 fF the full scale is 300 pA at G = 1, which the largest event exceeds,
+and 1 pF at G = 1 or 5 gives the same noise with less output per pA. The
+model's noise is on with seed 1. Its figure at 1 pF is the noise bench's
+sampled figure scaled by the square root of the loop bandwidth, about 3.1
+times, because the noise bench gives it at 100 fF alone.
+
+The run was made on 2026-12-21 on commit 77babbc with ``scripts/model_records.py
+events``, and ``scripts/model_plots.py`` drew ``doc/plots/events.png`` from
+it. Each amplitude is the mean reading over the frames that lie wholly
+inside the event, less the mean of the baseline before it. The dwell counts
+the frames that read more than half the amplitude above the baseline. The
+noise is the standard deviation of one frame's reading in the baseline. A
+miss would be an amplitude outside the chain row's 10% or a dwell wrong by
+more than one frame, and there was none. The table gives the ranges over the
+three events of each amplitude and duration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 24 22 24
+
+   * - Corner
+     - Events
+     - Amplitude error
+     - Dwell read
+     - Baseline noise (pA rms)
+   * - tt
+     - 9
+     - -0.69 to -1.84%
+     - 2, 10 and 50 ms exactly
+     - 6.8 to 8.6
+   * - ss_cold
+     - 9
+     - -0.71 to -1.72%
+     - 2, 10 and 50 ms exactly
+     - 6.0 to 7.6
+   * - ff_hot
+     - 9
+     - -0.72 to -2.08%
+     - 2, 10 and 50 ms exactly
+     - 8.0 to 10.2
+
+The amplitude errors hold the model's gain at 1 pF (integ_gain_1p 0.9925 to
+0.9945 and the follower's 0.992) and the scatter that the noise leaves on a
+mean of 40 to 1000 frames.
+
+.. figure:: plots/events.png
+
+   The 350 pA events at tt on the model, every frame's CDS current.
+
+8  Full linearity on the model
+==============================
+
+``make linearity-full`` sweeps both C_F and G = 1, 5 and 10 on the model at
+each corner's fitted parameters, from the same fits as section 7. Each
+setting takes eleven stimulus levels evenly over plus and minus its full
+scale of the channel architecture, section 5.2: 300, 110 and 55 pA at 100 fF
+and 3000, 1100 and 550 pA at 1 pF. The standing current of 20 pA comes on top.
+Each level is held for two frames and the second is read, after the three
+restore frames. The model's noise is off, so the sweep shows the transfer
+alone. The run was made on 2026-12-21 on commit 77babbc with
+``scripts/model_records.py linearity``, and ``scripts/model_plots.py`` drew
+``doc/plots/linearity_full.png``.
+
+The model is linear except at the ends of the swing of vint (fitted at each
+corner) and of vpost, so its best-fit deviation shows whether a setting
+reaches them. None does, and the deviation is under 0.001% of full scale at
+every setting and corner. The nonlinearity of the transistors themselves is
+judged by the linearity row. The gain errors below are the slopes of the
+best-fit lines against the stimulus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 100 fF, G = 1, 5, 10
+     - 1 pF, G = 1, 5, 10
+     - Largest deviation
+     - Misses
+   * - tt
+     - -0.59, -0.59, -0.51%
+     - -1.36, -1.36, -1.28%
+     - under 0.001%
+     - 0
+   * - ss_cold
+     - -0.67, -0.68, -0.54%
+     - -1.36, -1.36, -1.22%
+     - under 0.001%
+     - 0
+   * - ff_hot
+     - -0.82, -0.93, -0.80%
+     - -1.42, -1.53, -1.41%
+     - under 0.001%
+     - 0
+
+A held level reads about 1.6% higher than the +200 pA step of the chain and
+model rows (-2.0 to -2.8%). When Sin opens, the pad still holds the loop's
+lag of the level, and after Sin closes part of that charge reaches C_F after
+V_i. The step's frame starts with no such lag. A run of
+``model/record_tb.sv`` at tt on commit dceb7e3, with the +200 pA step held
+for five frames, read 195.6 pA in the step's frame and 198.8 pA in each
+frame after it.
+
+.. figure:: plots/linearity_full.png
+
+   Reading less stimulus and the zero-level reading, in percent of full
+   scale, for the six settings at tt on the model.
+
