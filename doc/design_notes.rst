@@ -4,7 +4,8 @@ bilclamp design notes
 
 Each entry is a failure met while the channel was built, with its cause and
 the fix now in the design. Sections 1 to 3 come from the first cut, sections
-4 and 5 from closing the corners and drawing the integrator core. Figures are
+4 and 5 from closing the corners and drawing the integrator core, and
+section 6 from the real-number model, the sequencer's bench and its flow. Figures are
 from the schematic unless an entry says that they come from the extracted
 core.
 
@@ -323,3 +324,42 @@ core.
   minimum, which gives 3.5 to 8.6 ns over the corners on the extracted core
   (reset bench).
 
+6  Model, logic and flow
+========================
+
+6.1  Model clipped at the range budget
+  The first model clipped vint at 0.13 V, the lower end of the ff_hot range
+  in the channel architecture, section 5.2. At ff_hot the +300 pA level at
+  100 fF and G = 1 takes vint to 0.128 V, so the model read a best-fit
+  deviation of 3.0% there, while the transistors stay linear. That range is
+  a budget, not the end of OTA1's swing. The model bench now fits vint_min
+  and vint_max with a deck that drives the integrator past full scale (0.015
+  to 0.040 V and 1.57 to 1.92 V over the corners, extracted core), and the
+  full linearity record has no miss.
+
+6.2  Baseline frame of the model fit
+  The first integrator fit deck took frame 0, the first frame after the
+  operating point, as the baseline of the settling fit. Its pedestal settles
+  differently from later frames, which left 2 mV still drifting at the step
+  and up to 13 uV of fit residual. The deck now runs four frames and takes
+  frame 1 as the baseline, with a residual under 7 uV.
+
+6.3  Reset test judged too early
+  The first reset test asserted rst_n exactly on a rising clock edge and
+  judged the outputs from the next edge, where a flip-flop without reset
+  whose input is forced during reset already reads known, so such a slip
+  passed. The resets now fall 300 ns into a half period, and the outputs are
+  judged from 20 ns after rst_n falls, which leaves the gate netlist its
+  delay through the reset synchroniser. A flip-flop without reset is then
+  reported in each of the three reset cases, on the RTL and on the gate
+  netlist.
+
+6.4  Slow corner of the sequencer flow
+  The kit's sky130_fd_sc_hd Liberty has no 0 C or 70 C views, so the flow's
+  slow and fast corners must bracket the operating range. The 100 C view at
+  1.60 V was tried first as the slow corner. On the routed sequencer the path
+  into the sin flip-flop arrives at 2.59 ns there against 2.86 ns with the
+  -40 C view at 1.60 V, because the cells are slower cold at low supply. The
+  -40 C view also gives the smaller hold slack of the fast views at 1.95 V
+  (0.110 against 0.124 ns). The flow therefore times ss_n40C_1v60 as slow
+  and ff_n40C_1v95 as fast.
