@@ -22,6 +22,9 @@ of samp_i and samp_f, and each frame gives
 A positive current flows into the pad. Full scale is +/-300 pA at
 C_F = 100 fF and G = 1. A 100 fF test capacitor on X injects
 C_test dV/dt when a tester ramps its far plate (tramp) during test mode.
+A real-number SystemVerilog model of the channel, fitted from block
+simulations at each corner, serves records too long for transistors
+(section 8).
 
 2  Blocks
 =========
@@ -80,7 +83,7 @@ while the blocks were designed, whose decks are not kept in the project.
    * - sequencer
      - 66 sky130_fd_sc_hd cells, synchronous, every output registered
      - co-simulated as RTL in the whole-channel benches, as transistors in
-       the power bench
+       the power bench, routed by the stock OpenROAD flow (section 9)
 
 3  Pins
 =======
@@ -126,7 +129,8 @@ The channel top ``bilclamp_channel`` in ``ip/channel.spice`` has these pins.
      - 0 selects 100 fF, 1 selects 1 pF, taken at the next frame start
    * - gain1, gain0
      - in
-     - 00 gives G = 1, 01 gives G = 5, 10 gives G = 10
+     - 00 gives G = 1, 01 gives G = 5, 10 and 11 give G = 10, taken at the
+       next frame start
    * - test
      - in
      - connects C_test to tramp from the next frame start
@@ -208,7 +212,8 @@ change of vcmd is made with rst_n low, and the same restore follows it.
 The table gives every row of the specification and of the project at each
 corner, as the range over the row's conditions, and over the mismatch
 samples where the row asks for them. The figures come from the whole
-sign-off run named in its first line. The integrator core is simulated as
+sign-off run of 2026-12-21, ``.ci/run`` in a clean clone of commit ce2610d,
+which ended SIGNOFF PASS on both configurations. The integrator core is simulated as
 extracted from its layout (capacitance only). The post amplifier, low-pass,
 follower and bias are simulated from their schematics with junction areas
 and estimated wire loads, and the loop margins from the schematic. The
@@ -296,13 +301,185 @@ amplifier's reset phase, all at ff_hot (schematic).
 8  Real-number model
 ====================
 
-The real-number model of the channel is not built yet.
+The real-number model ``model/bilclamp_channel.sv`` follows the channel
+frame by frame in SystemVerilog, driven by the sequencer's RTL in Icarus.
+The pad current charges the electrode and, while Sin is closed, reaches C_F
+through a first-order integrating loop of time constant tau_L, so the pad
+keeps the charge of the 3 us that Sin is open and each frame remembers the
+one before it. The integrator adds the clamp offset, the offset current, the
+leakage into the pad and the reset pedestal, and clips at the ends of OTA1's
+swing. The post amplifier applies G, and the low-pass and follower give
+``out``. Each CDS reading carries a seeded Gaussian noise whose rms is the
+noise bench's sampled figure, irn_sampled_pa. At 1 pF that figure is scaled
+by the square root of the loop bandwidth, about 3.1 times, which is an
+extrapolation, because the noise bench gives the figure at 100 fF alone.
+C_test and tst_en are not modelled.
+
+The model bench (``bench/model/run.py``) fits the parameters at each corner
+from block decks of the integrator with the electrode (extracted core), of
+the post amplifier, low-pass and follower, of the leakage into the open pad
+and of OTA1's swing, and from the noise deck. It then reads a +200 pA step
+on the model and on the analog channel as transistors, driven by bench
+controls with the same timing, and prints the model's error against the
+transistors. The whole-channel step is used only for that comparison. The
+table gives the fitted figures and the agreement, from the run named in
+section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Fitted figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - C_F unit (fF)
+     - 99.97
+     - 114.48
+     - 86.60
+   * - integrator gain at 100 fF and at 1 pF
+     - 0.9909, 0.9938
+     - 0.9918, 0.9945
+     - 0.9864, 0.9925
+   * - loop time constant tau_L (us)
+     - 3.86
+     - 3.61
+     - 4.24
+   * - clamp offset (mV)
+     - -0.005
+     - -0.004
+     - -0.015
+   * - offset current with bench controls (pA)
+     - -1.88
+     - -0.89
+     - -3.64
+   * - leakage into the pad (pA)
+     - 0.000
+     - 0.0003
+     - 0.0018
+   * - reset pedestal at vint (mV)
+     - 0.57
+     - 0.97
+     - 0.43
+   * - OTA1 swing (V)
+     - 0.017 to 1.743
+     - 0.040 to 1.569
+     - 0.015 to 1.920
+   * - post-amplifier gain at G = 1, 5, 10
+     - 1.0003, 5.0015, 10.011
+     - 1.0003, 5.0014, 10.017
+     - 1.0006, 4.9973, 10.007
+   * - low-pass time constant (us)
+     - 0.30
+     - 0.37
+     - 0.24
+   * - follower gain
+     - 0.9924
+     - 0.9916
+     - 0.9926
+   * - noise of one reading at 100 fF (pA rms)
+     - 2.34
+     - 2.06
+     - 2.75
+   * - +200 pA step, transistors and model (pA)
+     - 195.81, 195.63
+     - 196.21, 195.96
+     - 194.37, 194.37
+   * - model against transistors, model.err_pct (row: -2 to 2%)
+     - -0.09%
+     - -0.13%
+     - -0.0003%
+   * - model against the step, model.readback_err_pct (row: -10 to 10%)
+     - -2.18%
+     - -2.02%
+     - -2.82%
+
+The leakage at tt reads zero, because vint does not move between the two
+strobes of the leakage deck there.
+
+Records too long for CI run on the model at each corner's fitted
+parameters, and their results are kept in the one-off runs record, sections
+7 and 8. ``make events`` replays blocking events of 250, 300 and 350 pA
+lasting 2, 10 and 50 ms at C_F = 1 pF and G = 10, the smallest full scale
+(550 pA) that holds the largest event with the 20 pA standing current. Every
+event is read within -0.69 to -2.08% with its dwell exact to the frame.
+``make linearity-full`` sweeps both C_F and G = 1, 5 and 10 to plus and
+minus full scale, and no setting reaches the ends of the swing. The model is
+linear inside its swing, so that sweep shows range and gain only, and the
+transistors' nonlinearity is judged by the linearity row.
+
+.. figure:: plots/events.png
+
+   The 350 pA blocking events at tt, every frame's CDS current (model,
+   ``make events`` on commit 77babbc).
+
+.. figure:: plots/linearity_full.png
+
+   Reading less stimulus, in percent of full scale, for the six settings at
+   tt (model, ``make linearity-full`` on commit 77babbc).
 
 9  Sequencer
 ============
 
-The sequencer's own bench, its reset test and its OpenROAD flow are not built
-yet.
+The sequencer ``rtl/sequencer.sv`` is synchronous, with every output
+registered, and is synthesised to sky130_fd_sc_hd cells. cf_sel, gain and
+test are latched at each frame start. The gain code 11 is taken as G = 10.
+rst_n is also the restore request after a change of vcmd. Asserting it
+enters the restore state at once, and its release passes the same two-stage
+synchroniser, so every restore runs the frames that follow power-up.
+
+The self-checking Icarus testbench ``bench/logic/sequencer_tb.sv`` runs the
+RTL with the real-number model at its design values for 11.4 ms. It compares
+every output with the frame table twice a clock period, checks the restore
+state while rst_n is low and the three restore frames after it, that no
+output changes between clock edges, that rst_int and sin are never high
+together, that cf, ga, gb and tst_en change only at frame starts while the
+inputs toggle mid-frame, that nine restore requests made mid-run give the
+restore that follows power-up, and that the model reads a known current at
+every C_F and G within 10%. The reset test ``bench/logic/reset_tb.sv``
+starts three sequencers with unknown registers and inputs, resets them at
+different points of the clock, and counts every output that is unknown
+afterwards, on the RTL and on the gate netlist with the kit's cell models.
+
+The stock OpenROAD flow routes the sequencer on sky130hd by
+``flow/run.sh``, with the slow and fast Liberty of the kit
+(ss_n40C_1v60 and ff_n40C_1v95, which bracket the operating range) and a 5%
+derate. OpenSTA then times the routed netlist with one corner loaded at a
+time. The table gives the results of the run named in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Row
+   * - logic.failures
+     - 0
+     - at most 0
+   * - logic.unknown_outputs, RTL and gate netlist
+     - 0 and 0
+     - at most 0
+   * - flow.violations, routing DRC and antenna
+     - 0
+     - at most 0
+   * - flow.slack_slow_ns, worst of setup and hold
+     - 0.654 ns
+     - at least 0 ns
+   * - flow.slack_fast_ns, worst of setup and hold
+     - 0.161 ns
+     - at least 0 ns
+
+The routed sequencer holds 21 registers and 3 clock buffers, 1154 um2 of
+cells on a 68 by 68 um die. The worst hold path is the reset synchroniser's
+second stage at both corners. One extraction serves both corners, because
+the platform has one set of extraction rules, and the fast Liberty is for
+1.95 V against the top of the supply range at 1.98 V, the nearest view of
+the kit.
+
+.. figure:: plots/sequencer_layout.png
+
+   The routed sequencer (stock OpenROAD flow, ``make flow``).
 
 10  Layout
 ==========
@@ -388,25 +565,56 @@ kit-cell transistors.
      - err_pct, frames_to_valid, vint_margin_mv
      - the chain with -8, 0 and +8 mV at OTA1's reference, and after a
        vcmd step made under rst_n
+   * - model
+     - err_pct, readback_err_pct and the fitted figures
+     - block decks that fit the model, then a +200 pA step on the model in
+       Icarus and on the analog channel with bench controls
+   * - logic
+     - failures, unknown_outputs
+     - the sequencer's self-checking Icarus testbench with the model, and
+       the reset test on the RTL and on the gate netlist
+   * - flow
+     - violations, slack_slow_ns, slack_fast_ns
+     - the stock OpenROAD flow on sky130hd and OpenSTA at the slow and fast
+       corners with a 5% derate
 
-Two faults are planted. ``s3_to_vssa`` ties S3 to vssa in the schematic and
-the layout alike and must fail the leakage row, and it reads 30 pA to
-18 nA there. ``x_spine_short`` cuts the summing node's spine in the C_F
-array short of its upper bar and must fail LVS of the drawn core.
+Four faults are planted, each a patch that signoff applies to a copy. The
+table gives what each one read in the run named in section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - s3_to_vssa
+     - S3 tied to vssa in the schematic and the layout alike
+     - leakage row, 30 pA to 18 nA
+   * - cf_unit_side
+     - the C_F unit's side typed 6.29 for 6.92 um, in the schematic and the
+       layout alike, so LVS still matches
+     - model_readback row, +16.2 to +17.1%, through the model's fitted gain
+   * - x_spine_short
+     - the summing node's spine in the C_F array cut short of its upper bar
+     - LVS of the drawn core
+   * - samp_i_late
+     - the V_i strobe decoded one cycle late in the sequencer's RTL
+     - logic bench, 809 failed checks
 
 12  Open items
 ==============
 
-The items below are not built or not met yet. Each stands in
-``signoff/pending`` with its reason.
+Every row of the specification is built and met, and both sign-off
+configurations end SIGNOFF PASS. The items that stand in ``signoff/pending``
+are block targets of the channel architecture that are missed while the
+rows that they serve are met: the 1/f corner of OTA1 (8.5 to 11.5 kHz
+against 2 kHz), its white noise at ff_hot (6.2 to 6.4 nV/rtHz against 6),
+its margin alone with 5.5 pF (43 degrees at ff_hot), the resistance of S1
+and S2 (1.92 kOhm at ss_cold and vcmd 0.7 V against 500 Ohm), and the OTA,
+follower and loop-term targets at the crossings of the ranges, which the
+one-off runs record.
 
-The real-number model and its agreement with the transistors, the
-sequencer's self-checking bench, its reset test and its OpenROAD flow, and
-the planted faults of the model and the logic are not built yet. The
-architecture's block targets that are missed are the 1/f corner of OTA1
-(8.5 to 11.5 kHz against 2 kHz), its white noise at ff_hot (6.2 to
-6.4 nV/rtHz against 6), its margin alone with 5.5 pF (43 degrees at
-ff_hot), and the resistance of S1 and S2 (1.92 kOhm at ss_cold and vcmd
-0.7 V against 500 Ohm). The rows that these targets serve are met. The
-runs at the crossings of the ranges and the one-off runs are recorded
-separately, with the targets that they miss.
+The post amplifier, low-pass, follower and bias are not drawn, so every row
+holds them as schematics. The model's noise at 1 pF is extrapolated from
+the figure at 100 fF, and the model leaves out C_test.

@@ -29,7 +29,8 @@ STYLE = {
 }
 
 
-def main(source=SOURCE, target=TARGET):
+def main(source=SOURCE, target=TARGET, width=1600):
+    width = int(width)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -46,9 +47,9 @@ def main(source=SOURCE, target=TARGET):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = max(200, int(1600 * box.height() / box.width() * 1.1))
+    height = max(200, int(width * box.height() / box.width() * 1.1))
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    view.save_image(target, 1600, height)
+    view.save_image(target, width, height)
     print("wrote", target)
 
 

@@ -12,4 +12,4 @@ flow:
 
 # picture of the routed sequencer from the last `make flow`
 flow-plot:
-	$(FLOW_PYTHON) layout/plot.py $(FLOW_GDS) doc/plots/sequencer_layout.png
+	$(FLOW_PYTHON) layout/plot.py $(FLOW_GDS) doc/plots/sequencer_layout.png 640
