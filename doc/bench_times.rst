@@ -5,10 +5,10 @@ bilclamp bench run times
 1  Seconds for each bench
 =========================
 
-The table gives the wall-clock seconds of the ngspice runs of each bench in
-the clean-clone run of ``.ci/run`` on 2026-12-21 (commit 66ae23f), on an
-8-core machine with the integrator core extracted from its layout. Each
-figure is the time from the writing of a run's deck to the last line of its
+The table gives the wall-clock seconds of the runs of each bench in the
+clean-clone run of ``.ci/run`` on 2026-12-21 (commit ce2610d), on an 8-core
+machine with the integrator core extracted from its layout. Each figure is
+the time from the writing of a run's deck or command to the last line of its
 log. signoff runs the benches in parallel over the machine's cores.
 
 .. list-table::
@@ -22,59 +22,76 @@ log. signoff runs the benches in parallel over the machine's cores.
      - What a run simulates
    * - noise
      - 6
-     - 10 to 14
-     - 72
-     - operating point and two .noise sweeps of the analog path
+     - 12 to 24
+     - 108
+     - operating point and three .noise sweeps of the analog path
    * - linearity
      - 6
-     - 93 to 100
-     - 575
+     - 69 to 91
+     - 480
      - 8 frames of the analog path with bench controls
    * - offset
      - 80
-     - 9 to 17
-     - 990
+     - 8 to 20
+     - 947
      - operating point and 10.5 us of the integrator, 40 samples
    * - reset
      - 6
-     - 45 to 57
-     - 308
+     - 38 to 64
+     - 277
      - 4 frames of the integrator
    * - testcap
      - 46
-     - 10 to 18
-     - 608
+     - 9 to 19
+     - 552
      - 2 frames of the integrator at C_F = 1 pF, 40 samples
    * - leakage
      - 6, and 6 for the planted fault
-     - 6 to 9
-     - 42
+     - 5 to 8
+     - 35
      - 1 frame of the integrator at 70 C
    * - power
      - 1
-     - 325
-     - 325
+     - 308
+     - 308
      - 15 us of the channel with its sequencer as transistors
    * - loops
      - 9
-     - 18 to 27
-     - 200
+     - 15 to 27
+     - 171
      - two AC sweeps of nine broken loops (schematic)
    * - chain
      - 3
-     - 118 to 140
-     - 391
+     - 120 to 124
+     - 367
      - 255 us of the channel, sequencer co-simulated
    * - restore
      - 21
-     - 102 to 207
-     - 2923
+     - 86 to 221
+     - 2476
      - 255 us of the channel, 505 us for the vcmd step
+   * - model
+     - 3, and 3 for the planted fault
+     - 56 to 58
+     - 170
+     - six block decks and the analog channel on a +200 pA step, three ngspice runs at once, then the model in Icarus
+   * - logic
+     - 1, and 1 for the planted fault
+     - 12
+     - 12
+     - 11.4 ms of the sequencer RTL with the model, and the reset tests on the RTL and on the gate netlist, in Icarus
+   * - flow
+     - 1
+     - 139
+     - 139
+     - the stock OpenROAD flow on two threads and OpenSTA at two corners
 
-The drawn core's own configuration adds 26 s of testcap runs and about 50 s
-of DRC, LVS and extraction. The whole of ``.ci/run`` took 17 minutes on
-8 cores. The benches hold about 107 CPU-minutes, so a 2-core machine needs
-about an hour.
+The drawn core's own configuration adds 25 s of testcap runs and about 40 s
+of DRC, LVS and extraction, and the planted faults 91 s of the channel's
+run. The whole of ``.ci/run`` took 16 minutes 42 seconds on 8 cores. The
+benches hold about 110 CPU-minutes, counting the model bench's three
+simulations and the flow's two threads, so a 2-core machine needs about an
+hour.
 
 2  Recorded long runs
 =====================

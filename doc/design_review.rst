@@ -32,8 +32,10 @@ the table.
      - Sin removes the reset-phase Miller capacitor, so OTA1 keeps one
        compensation, e_w under 6 nV/rtHz at tt and a loop time constant of
        about 5 us.
-     - noise bench prints irn_sampled_pa beside irn_pa at every corner
-     - irn_pa 1.04 to 1.14 pA, irn_sampled_pa 2.09 to 2.88 pA (estimates)
+     - noise bench prints irn_sampled_pa beside irn_pa at every corner,
+       and the model bench draws the model's noise with that rms
+     - irn_pa 1.03 to 1.14 pA, irn_sampled_pa 2.06 to 2.85 pA (estimates,
+       extracted core); model noise 2.06 to 2.75 pA
    * - R2
      - The reset pedestal is still settling at the post-amplifier release and
        at V_i (30 mV at vint, 7 pA with no input).
@@ -79,9 +81,11 @@ the table.
      - moderate
      - rst_n holds the restore state (Sin, S2, S3 closed, S1 open, strobes
        low).
-     - chain and restore benches from rst_n; the sequencer's reset bench is
-       not built yet
-     - chain and restore start from rst_n at every corner; op in the restore state
+     - chain and restore benches from rst_n; the logic bench checks the
+       restore state while rst_n is low and the frames after it, and the
+       reset test counts unknown outputs after reset
+     - chain and restore start from rst_n at every corner; logic.failures 0,
+       logic.unknown_outputs 0 on the RTL and on the gate netlist
    * - R8
      - The readings include the electrode's standing current (7% of a 1 nA
        test ramp at vcmd 0.7 V).
@@ -97,7 +101,8 @@ the table.
        the sequencer's RTL, and the seconds of each bench are kept in the
        bench-time table.
      - bench-time table and the CI log
-     - 17 minutes on 8 cores for the whole of .ci/run, about 107 CPU-minutes of benches
+     - 16 minutes 42 seconds on 8 cores for the whole of .ci/run, about
+       110 CPU-minutes of benches
    * - R10
      - An arithmetic slip in the first plan.
      - minor
@@ -108,8 +113,10 @@ the table.
      - Nothing drives the pad back to vcmd after power-up (44 frames).
      - serious
      - Restore state while rst_n is low, with Sin, S2 and S3 closed.
-     - chain and restore benches print frames_to_valid
-     - frames_to_valid 3 at every corner, the three restore frames
+     - chain and restore benches print frames_to_valid, and the logic bench
+       compares nine restores requested mid-run with the one after power-up
+     - frames_to_valid 3 at every corner, the three restore frames;
+       logic.failures 0
    * - R12
      - The swing table left out the standing current and the pedestal.
      - serious
@@ -202,5 +209,5 @@ the table.
      - co-simulated and transistor sequencers agree within 0.02% of the step (bench run times, section 2)
 
 The results are those of the whole sign-off run of 2026-12-21 (``.ci/run``
-in a clean clone of commit 464e1b1), on the extracted integrator core with
+in a clean clone of commit ce2610d), on the extracted integrator core with
 the other blocks as schematics, except where a row names another run.

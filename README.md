@@ -28,17 +28,17 @@ with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
 ## Results
 
 The table gives the specification's rows as the last whole sign-off run
-printed them (`.ci/run` in a clean clone of commit 464e1b1 on 2026-12-21,
+printed them (`.ci/run` in a clean clone of commit ce2610d on 2026-12-21,
 which runs `signoff run` on `signoff/bilclamp.toml` and
-`signoff/integ_core.toml`). The integrator core is drawn, extracted with
-Magic (capacitance only) and simulated as extracted in every row that
-contains it. The post amplifier, low-pass, follower and bias are not drawn
-yet and are simulated from their schematics with junction areas and
-estimated wire loads. Each figure is the worst of the corners tt (1.8 V,
+`signoff/integ_core.toml`; both ended SIGNOFF PASS). The integrator core is
+drawn, extracted with Magic (capacitance only) and simulated as extracted in
+every row that contains it. The post amplifier, low-pass, follower and bias
+are not drawn and are simulated from their schematics with junction areas
+and estimated wire loads. Each figure is the worst of the corners tt (1.8 V,
 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res
-and cap low).
+and cap low). The datasheet gives every row at each corner.
 
-| Row | Limit | Worst figure | Where | Netlist | Status |
+| Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
 | noise, irn_pa | at most 2.5 pA (stretch 1.5) | 1.14 pA | ff_hot, vcmd 0.7 V | extracted core, other blocks schematic | met, stretch met |
 | linearity, inl_pct | at most 1% | 0.50% | ff_hot, vcmd 0.7 V | extracted core, other blocks schematic | met |
@@ -50,19 +50,24 @@ and cap low).
 | chain, typical, err_pct | +/-10% at tt | -1.96% | tt | extracted core, sequencer co-simulated | met |
 | chain, err_pct | +/-10% at every corner | -2.68% | ff_hot | extracted core, sequencer co-simulated | met |
 | integrate, reset and post-amplifier margins | at least 45 degrees | 87.9, 73.1 and 58.1 degrees | ff_hot | schematic | met |
-| drawn core: DRC, LVS, test readback alone | zero errors, match, +/-3% | 0, match, +0.09% | tt, vcmd 0.7 V | extracted core | met (SIGNOFF PASS) |
-| model agreement, logic bench, reset test, flow | as locked | not built | | | pending |
+| model agreement, model.err_pct | +/-2% at every corner | -0.13% | ss_cold | model against extracted core, other blocks schematic | met |
+| logic bench, logic.failures | 0 | 0 | | RTL and model in Icarus | met |
+| reset test, logic.unknown_outputs | 0 | 0 | | RTL and gate netlist in Icarus | met |
+| flow, violations and slack | 0, and at least 0 ns | 0; 0.654 ns slow, 0.161 ns fast | | stock OpenROAD flow, sky130hd | met |
+| drawn core: DRC, LVS, test readback alone | zero errors, match, +/-3% | 0, match, +0.09% | tt, vcmd 0.7 V | extracted core | met |
 
-The project's own rows hold the restore and the T-switch. With -8, 0 and
-+8 mV between vcmd and OTA1's reference, at both vcmd and after a vcmd step
-from 0.7 to 0.3 V, the first valid reading of a +200 pA step is -1.80 to
--2.85% off, it comes in frame 3 after rst_n, and vint ends the restore at
-least 161 mV inside its range. The T-switch's gaps are 3.4 to 8.5 ns and its
-middle node stays at 0.13 V or more. Beside the rows, the chain reads a
-pedestal of 0.3 to 1.7 mV and a zero-input current of 0.69 to 0.71 pA at
-vcmd 0.3 V, the integrator's own share of the step error (vint_err_pct) is
--1.12 to -2.09%, of which 0.66% is the extracted parasitic across C_F, and
-the sampled noise estimate is 2.06 to 2.85 pA.
+The project's own rows hold the restore, the T-switch and the model. With
+-8, 0 and +8 mV between vcmd and OTA1's reference, at both vcmd and after a
+vcmd step from 0.7 to 0.3 V, the first valid reading of a +200 pA step is
+-1.80 to -2.85% off, it comes in frame 3 after rst_n, and vint ends the
+restore at least 161 mV inside its range. The T-switch's gaps are 3.4 to
+8.5 ns and its middle node stays at 0.13 V or more. The model reads the
++200 pA step -2.02 to -2.82% off at the three corners (row: within 10%).
+Beside the rows, the chain reads a pedestal of 0.3 to 1.7 mV and a
+zero-input current of 0.69 to 0.71 pA at vcmd 0.3 V, the integrator's own
+share of the step error (vint_err_pct) is -1.12 to -2.09%, of which 0.66% is
+the extracted parasitic across C_F, and the sampled noise estimate is 2.06
+to 2.85 pA.
 
 A whole run of `.ci/run` takes 17 minutes on 8 cores (doc/bench_times.rst).
 The open items, with their reasons, are listed in `signoff/pending`, which
@@ -75,8 +80,9 @@ The project needs these tools, which CI checks for and does not install:
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off; only its last line SIGNOFF PASS is signed off |
-| ngspice 45 with d_cosim and Icarus Verilog | every bench; the whole-channel benches co-simulate the sequencer's RTL |
+| ngspice 45 with d_cosim and Icarus Verilog | every bench; the whole-channel benches co-simulate the sequencer's RTL, and the model and logic benches run in Icarus |
 | Yosys with read_slang | sequencer synthesis |
+| OpenROAD with OpenSTA, and OpenROAD-flow-scripts in FLOW_HOME | the sequencer's stock flow and its timing |
 | Magic, Netgen and KLayout with its Python module | the drawn integrator core, its DRC, LVS and extraction |
 | SKY130A under PDK_ROOT | device models, device generators and standard cells |
 | Python 3 with numpy and pytest | measurement scripts and their tests |
@@ -97,8 +103,12 @@ While designing, one bench at one corner runs with
 `signoff sim signoff/bilclamp.toml BENCH --corner tt`. Longer runs are make
 targets whose results are recorded in `doc/one_off_runs.rst` and
 `doc/bench_times.rst`: `make chain-gates` (the chain with the sequencer as
-transistors), `make fullscale`, `make bath-vssa`, `make transient-noise` and
-`make crossings`.
+transistors), `make fullscale`, `make bath-vssa`, `make transient-noise`,
+`make crossings`, and on the model `make events` and `make linearity-full`
+(which first fit the model at the three corners with `make model-fits`
+unless `build/model` holds those fits).
+`make logic` runs the sequencer's Icarus benches and `make flow` the
+OpenROAD flow into `build/`.
 
 ## Project layout
 
@@ -106,11 +116,13 @@ transistors), `make fullscale`, `make bath-vssa`, `make transient-noise` and
 |---|---|
 | ip/ | one SPICE subcircuit a file; `channel.spice` is the top, `bilclamp_channel` |
 | rtl/ | the sequencer |
-| bench/ | one ngspice deck a bench; `bench/lib/` holds the electrode, the ADC sampler and shared stimulus |
-| meas/ | CDS and linearity measurement code used by the bench scripts |
+| model/ | the real-number model of the channel and its Icarus testbenches |
+| flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
+| bench/ | one ngspice deck a bench; `bench/lib/` holds the electrode, the ADC sampler and shared stimulus, `bench/model/` the model's fit decks and script, `bench/logic/` the sequencer's testbenches |
+| meas/ | CDS, linearity and model-fit code used by the bench scripts |
 | layout/ | the klayout.db script of the integrator core, its device cells and its picture |
-| scripts/, mk/ | sequencer synthesis and its SPICE writer, make fragments, the one-off figure lister |
+| scripts/, mk/ | sequencer synthesis and its SPICE writer, the model's records, the datasheet's plots and table, make fragments, the one-off figure lister |
 | oneoff/ | the configuration of the runs outside CI, with the crossing corners |
 | signoff/ | the configurations of the channel and the drawn core, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | datasheet, design review, design notes, bench times; `doc/plots/` is written by `make plots` (scripts/plots.py, which needs matplotlib) from the last sign-off run |
+| doc/ | datasheet, design review, design notes, bench times; `doc/plots/` is written by `make plots` (scripts/plots.py, which needs matplotlib) from the last sign-off run, by scripts/model_plots.py from the model's records and by `make flow-plot`, and `doc/characteristics.rst` by scripts/characteristics.py from a run's values |
