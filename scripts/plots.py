@@ -24,6 +24,13 @@ RUN = Path("build/signoff/bilclamp/spec")
 OUT = Path("doc/plots")
 
 
+def save(figure, name, label):
+    figure.text(0.01, 0.01, label, fontsize=6)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=110)
+    plt.close(figure)
+
+
 def chain_plot(folder, label):
     data = np.loadtxt(folder / "chain_wave.txt")
     time = data[:, 0] * 1e6
@@ -40,10 +47,7 @@ def chain_plot(folder, label):
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(loc="upper left", fontsize=8)
-    figure.text(0.01, 0.01, label, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(OUT / "chain_tt.png", dpi=110)
-    plt.close(figure)
+    save(figure, "chain_tt.png", label)
 
 
 def linearity_plot(folders, label):
@@ -61,10 +65,7 @@ def linearity_plot(folders, label):
     axis.set_ylabel("deviation from best-fit line (% of 300 pA)")
     axis.set_title("Linearity, C_F 100 fF, G = 1 (extracted core, other blocks schematic)", fontsize=9)
     axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, label, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(OUT / "linearity.png", dpi=110)
-    plt.close(figure)
+    save(figure, "linearity.png", label)
 
 
 def noise_plot(folders, label):
@@ -80,10 +81,7 @@ def noise_plot(folders, label):
                    "(extracted core, other blocks schematic)", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, label, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise.png", dpi=110)
-    plt.close(figure)
+    save(figure, "noise.png", label)
 
 
 def loop_plot(folder, label):
@@ -105,10 +103,7 @@ def loop_plot(folder, label):
     top.legend(fontsize=7)
     top.grid(True, which="both", linewidth=0.3)
     bottom.grid(True, which="both", linewidth=0.3)
-    figure.text(0.01, 0.01, label, fontsize=6)
-    figure.tight_layout()
-    figure.savefig(OUT / "loop_gain.png", dpi=110)
-    plt.close(figure)
+    save(figure, "loop_gain.png", label)
 
 
 def main(argv=None):
