@@ -7,6 +7,8 @@
 * at tbase rst_n is pulled low while vcmd moves to its new value, which is
 * how a vcmd change is made. Either way frames 0 to 2 after the last release
 * restore at 1 pF, frame 3 reads no stimulus and frame 4 a +200 pA step.
+* tbase must be a whole number of clock periods, because the step is placed
+* for the clock phase of the release after power-up.
 .param vcmd=0.3 vcmd0={vcmd} vbath=0.5 tbase=0
 .option reltol=1e-4
 .include ../ip/channel.spice
