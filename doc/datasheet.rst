@@ -203,6 +203,9 @@ closed. Frames 0 to 2 run with C_F held at 1 pF and give no strobes, so the
 charge that OTA1's offset leaves on the 47 pF pad, 376 fC at the
 specification's 8 mV, is absorbed before the first valid frame, frame 3. A
 change of vcmd is made with rst_n low, and the same restore follows it.
+rst_n may fall at any point of a frame. The restore bench pulls it low with
+the vcmd step 45 us into a frame and 1 us into a reset phase, where S1 and
+S2 are closed and Sin is open, and both give the same first valid reading.
 
 5  Electrical characteristics
 =============================
@@ -476,6 +479,11 @@ second stage at both corners. One extraction serves both corners, because
 the platform has one set of extraction rules, and the fast Liberty is for
 1.95 V against the top of the supply range at 1.98 V, the nearest view of
 the kit.
+
+The flow's violation count covers routing DRC and antennas. The kit's
+KLayout DRC deck (sky130A_mr.drc with front end, back end and off-grid
+checks) was also run once on the routed GDS of the same sign-off run and
+reported no violation.
 
 .. figure:: plots/sequencer_layout.png
 

@@ -182,8 +182,10 @@ the table.
      - serious
      - Three restore frames at 1 pF, after rst_n and after a vcmd change
        made under rst_n.
-     - restore bench with the vcmd step, vint_margin_mv
-     - -1.81 to -2.71% after the step, vint margin 161 mV or more
+     - restore bench with the vcmd step, made 45 us into a frame and 1 us
+       into a reset phase, vint_margin_mv
+     - -1.81 to -2.71% after the step at either point, vint margin 161 mV
+       or more
    * - R18
      - S3 closed one gap after S1 and S2 opened, so M floated while they
        released their charge.

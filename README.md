@@ -58,7 +58,8 @@ and cap low). The datasheet gives every row at each corner.
 
 The project's own rows hold the restore, the T-switch and the model. With
 -8, 0 and +8 mV between vcmd and OTA1's reference, at both vcmd and after a
-vcmd step from 0.7 to 0.3 V, the first valid reading of a +200 pA step is
+vcmd step from 0.7 to 0.3 V made in the integrating phase or in the reset
+phase, the first valid reading of a +200 pA step is
 -1.80 to -2.85% off, it comes in frame 3 after rst_n, and vint ends the
 restore at least 161 mV inside its range. The T-switch's gaps are 3.4 to
 8.5 ns and its middle node stays at 0.13 V or more. The model reads the
