@@ -6,7 +6,7 @@ bilclamp bench run times
 =========================
 
 The table gives the wall-clock seconds of the runs of each bench in the
-clean-clone run of ``.ci/run`` on 2026-12-21 (commit ce2610d), on an 8-core
+clean-clone run of ``.ci/run`` on 2026-12-21 (commit 77dd5fc), on an 8-core
 machine with the integrator core extracted from its layout. Each figure is
 the time from the writing of a run's deck or command to the last line of its
 log. signoff runs the benches in parallel over the machine's cores.
@@ -22,58 +22,58 @@ log. signoff runs the benches in parallel over the machine's cores.
      - What a run simulates
    * - noise
      - 6
-     - 12 to 24
-     - 108
+     - 8 to 19
+     - 81
      - operating point and three .noise sweeps of the analog path
    * - linearity
      - 6
-     - 69 to 91
-     - 480
+     - 57 to 84
+     - 427
      - 8 frames of the analog path with bench controls
    * - offset
      - 80
-     - 8 to 20
-     - 947
+     - 8 to 17
+     - 860
      - operating point and 10.5 us of the integrator, 40 samples
    * - reset
      - 6
-     - 38 to 64
-     - 277
+     - 37 to 56
+     - 266
      - 4 frames of the integrator
    * - testcap
      - 46
-     - 9 to 19
-     - 552
+     - 9 to 18
+     - 538
      - 2 frames of the integrator at C_F = 1 pF, 40 samples
    * - leakage
      - 6, and 6 for the planted fault
-     - 5 to 8
-     - 35
+     - 5 to 6
+     - 31
      - 1 frame of the integrator at 70 C
    * - power
      - 1
-     - 308
-     - 308
+     - 323
+     - 323
      - 15 us of the channel with its sequencer as transistors
    * - loops
      - 9
-     - 15 to 27
-     - 171
+     - 14 to 31
+     - 165
      - two AC sweeps of nine broken loops (schematic)
    * - chain
      - 3
-     - 120 to 124
-     - 367
+     - 117 to 137
+     - 375
      - 255 us of the channel, sequencer co-simulated
    * - restore
-     - 21
-     - 86 to 221
-     - 2476
-     - 255 us of the channel, 505 us for the vcmd step
+     - 24
+     - 87 to 193
+     - 2907
+     - 255 us of the channel, 505 us for the vcmd steps
    * - model
      - 3, and 3 for the planted fault
-     - 56 to 58
-     - 170
+     - 57 to 64
+     - 182
      - six block decks and the analog channel on a +200 pA step, three ngspice runs at once, then the model in Icarus
    * - logic
      - 1, and 1 for the planted fault
@@ -82,13 +82,13 @@ log. signoff runs the benches in parallel over the machine's cores.
      - 11.4 ms of the sequencer RTL with the model, and the reset tests on the RTL and on the gate netlist, in Icarus
    * - flow
      - 1
-     - 139
-     - 139
+     - 141
+     - 141
      - the stock OpenROAD flow on two threads and OpenSTA at two corners
 
-The drawn core's own configuration adds 25 s of testcap runs and about 40 s
-of DRC, LVS and extraction, and the planted faults 91 s of the channel's
-run. The whole of ``.ci/run`` took 16 minutes 42 seconds on 8 cores. The
+The drawn core's own configuration adds 19 s of testcap runs and about 30 s
+of DRC, LVS and extraction, and the planted faults 72 s of the channel's
+run. The whole of ``.ci/run`` took 16 minutes 7 seconds on 8 cores. The
 benches hold about 110 CPU-minutes, counting the model bench's three
 simulations and the flow's two threads, so a 2-core machine needs about an
 hour.

@@ -215,7 +215,7 @@ S2 are closed and Sin is open, and both give the same first valid reading.
 The table gives every row of the specification and of the project at each
 corner, as the range over the row's conditions, and over the mismatch
 samples where the row asks for them. The figures come from the whole
-sign-off run of 2026-12-21, ``.ci/run`` in a clean clone of commit ce2610d,
+sign-off run of 2026-12-21, ``.ci/run`` in a clean clone of commit 77dd5fc,
 which ended SIGNOFF PASS on both configurations. The integrator core is simulated as
 extracted from its layout (capacitance only). The post amplifier, low-pass,
 follower and bias are simulated from their schematics with junction areas

@@ -101,7 +101,7 @@ the table.
        the sequencer's RTL, and the seconds of each bench are kept in the
        bench-time table.
      - bench-time table and the CI log
-     - 16 minutes 42 seconds on 8 cores for the whole of .ci/run, about
+     - 16 minutes 7 seconds on 8 cores for the whole of .ci/run, about
        110 CPU-minutes of benches
    * - R10
      - An arithmetic slip in the first plan.
@@ -211,5 +211,5 @@ the table.
      - co-simulated and transistor sequencers agree within 0.02% of the step (bench run times, section 2)
 
 The results are those of the whole sign-off run of 2026-12-21 (``.ci/run``
-in a clean clone of commit ce2610d), on the extracted integrator core with
+in a clean clone of commit 77dd5fc), on the extracted integrator core with
 the other blocks as schematics, except where a row names another run.

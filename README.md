@@ -28,7 +28,7 @@ with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
 ## Results
 
 The table gives the specification's rows as the last whole sign-off run
-printed them (`.ci/run` in a clean clone of commit ce2610d on 2026-12-21,
+printed them (`.ci/run` in a clean clone of commit 77dd5fc on 2026-12-21,
 which runs `signoff run` on `signoff/bilclamp.toml` and
 `signoff/integ_core.toml`; both ended SIGNOFF PASS). The integrator core is
 drawn, extracted with Magic (capacitance only) and simulated as extracted in
@@ -70,7 +70,7 @@ share of the step error (vint_err_pct) is -1.12 to -2.09%, of which 0.66% is
 the extracted parasitic across C_F, and the sampled noise estimate is 2.06
 to 2.85 pA.
 
-A whole run of `.ci/run` takes 17 minutes on 8 cores (doc/bench_times.rst).
+A whole run of `.ci/run` takes about 16 minutes on 8 cores (doc/bench_times.rst).
 The open items, with their reasons, are listed in `signoff/pending`, which
 CI prints. The datasheet is `doc/datasheet.rst`.
 
