@@ -216,11 +216,11 @@ The table gives every row of the specification and of the project at each
 corner, as the range over the row's conditions, and over the mismatch
 samples where the row asks for them. The figures come from the whole
 sign-off run of 2026-12-21, ``.ci/run`` in a clean clone of commit 77dd5fc,
-which ended SIGNOFF PASS on both configurations. The integrator core is simulated as
-extracted from its layout (capacitance only). The post amplifier, low-pass,
-follower and bias are simulated from their schematics with junction areas
-and estimated wire loads, and the loop margins from the schematic. The
-column From names what each row simulates.
+which ended SIGNOFF PASS on both configurations. The integrator core is
+simulated as extracted from its layout (capacitance only). The post
+amplifier, low-pass, follower and bias are simulated from their schematics
+with junction areas and estimated wire loads, and the loop margins from the
+schematic. The column From names what each row simulates.
 
 .. include:: characteristics.rst
 
@@ -487,7 +487,8 @@ reported no violation.
 
 .. figure:: plots/sequencer_layout.png
 
-   The routed sequencer (stock OpenROAD flow, ``make flow``).
+   The routed sequencer, 68 by 68 um (stock OpenROAD flow of the sign-off
+   run named in section 5, drawn by ``make flow-plot``).
 
 10  Layout
 ==========
