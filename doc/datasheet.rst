@@ -488,7 +488,7 @@ reported no violation.
 .. figure:: plots/sequencer_layout.png
 
    The routed sequencer, 68 by 68 um (stock OpenROAD flow of the sign-off
-   run named in section 5, drawn by ``make flow-plot``).
+   run named in section 5, drawn by ``layout/plot.py``).
 
 10  Layout
 ==========
