@@ -88,7 +88,9 @@ log. signoff runs the benches in parallel over the machine's cores.
 
 The drawn core's own configuration adds 19 s of testcap runs and about 30 s
 of DRC, LVS and extraction, and the planted faults 72 s of the channel's
-run. The whole of ``.ci/run`` took 16 minutes 7 seconds on 8 cores. The
+run. The whole of ``.ci/run`` took 16 minutes 7 seconds on 8 cores. A later
+clean-clone run on commit be0fe89, whose benches and figures are the same,
+took 22 minutes 2 seconds on the same machine. The
 benches hold about 110 CPU-minutes, counting the model bench's three
 simulations and the flow's two threads, so a 2-core machine needs about an
 hour.

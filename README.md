@@ -70,7 +70,8 @@ share of the step error (vint_err_pct) is -1.12 to -2.09%, of which 0.66% is
 the extracted parasitic across C_F, and the sampled noise estimate is 2.06
 to 2.85 pA.
 
-A whole run of `.ci/run` takes about 16 minutes on 8 cores (doc/bench_times.rst).
+A whole run of `.ci/run` took 16 minutes on 8 cores on commit 77dd5fc and
+22 minutes on the same benches in a later run (doc/bench_times.rst).
 The open items, with their reasons, are listed in `signoff/pending`, which
 CI prints. The datasheet is `doc/datasheet.rst`.
 
