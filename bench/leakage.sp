@@ -13,7 +13,7 @@
 xdut  in vint vcmd vcmd vcmd sin rst_int restore vssa vssa ib1 vdda vssa integ_core
 
 * ---------------------------------------------------------------- measurement
-* V_i and V_f at 10 and 49 us of frame 0 (t0 = 1 us), C_F = 100 fF. A leak
+* V_i and V_f at 12 and 49 us of frame 0 (t0 = 1 us), C_F = 100 fF. A leak
 * large enough to take vint out of 0.13 to 0.90 V would read as no current
 * once vint sits at a rail, so then the slope is taken from 1 us after Sin
 * closes to the moment vint leaves that range.
@@ -21,11 +21,11 @@ xdut  in vint vcmd vcmd vcmd sin rst_int restore vssa vssa ib1 vdda vssa integ_c
 .control
 tran 50n 50.5u
 let cf = 100f
-meas tran vi0   find v(vint) at=11u
+meas tran vi0   find v(vint) at=13u
 meas tran vf0   find v(vint) at=50u
 meas tran vtop  max  v(vint) from=4.5u to=50u
 meas tran vbot  min  v(vint) from=4.5u to=50u
-let ileak = 1e12*abs(cf*(vf0 - vi0)/39u)
+let ileak = 1e12*abs(cf*(vf0 - vi0)/37u)
 if vtop > 0.9
   meas tran vstart find v(vint) at=4.5u
   meas tran tout   when v(vint)=0.9 cross=1 td=4.5u

@@ -41,7 +41,7 @@ iref   vdda    ibias 10u
 vsin  sinsrc 0 pulse({vdd} 0 {t0-0.5u} {tedge} {tedge} {3u-tedge} {tframe})
 vrst  rstsrc 0 pulse({reset_level} 0 {t0+2u} {tedge} {tedge} {48u-tedge} {tframe})
 vrp   rpsrc  0 pulse({reset_level} 0 {t0+8u} {tedge} {tedge} {42u-tedge} {tframe})
-vsi   sisrc  0 pulse(0 {vdd} {t0+9u} {tedge} {tedge} {1u-tedge} {tframe})
+vsi   sisrc  0 pulse(0 {vdd} {t0+11u} {tedge} {tedge} {1u-tedge} {tframe})
 vsf   sfsrc  0 pulse(0 {vdd} {t0+48u} {tedge} {tedge} {1u-tedge} {tframe})
 rsin  sinsrc sin      1k
 rrst  rstsrc rst_int  1k
@@ -137,7 +137,7 @@ let rms = sqrt(mean(deviation^2))
 * 10 kHz, and 100 Hz to 5 kHz holds 49% of their variance.
 let share = (5k - 100)/10k
 let band = rms*sqrt(share)
-let folded_white = 1e12*cf*noise3.vint_white*sqrt(2*share)/39u
+let folded_white = 1e12*cf*noise3.vint_white*sqrt(2*share)/37u
 echo "quiet_spread_pa = $&quiet_spread"
 echo "inoise_frame_pa = $&rms"
 echo "inoise_band_pa = $&band"

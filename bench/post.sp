@@ -29,8 +29,8 @@ rga   gasrc  ga  1k
 vgb   gbsrc  0 pwl(0 0 100u 0 {100u+tedge} {vdd})
 rgb   gbsrc  gb  1k
 
-* V_i and V_f strobes at 9 and 48 us of every frame, in series
-vsi   sampi  0     pulse(0 {vdd} 9u  {tedge} {tedge} {1u-tedge} 50u)
+* V_i and V_f strobes at 11 and 48 us of every frame, in series
+vsi   sampi  0     pulse(0 {vdd} 11u {tedge} {tedge} {1u-tedge} 50u)
 vsf   sampf  sampi pulse(0 {vdd} 48u {tedge} {tedge} {1u-tedge} 50u)
 rsmp  sampf  samp  1k
 
@@ -59,33 +59,33 @@ cwout  out   0 20f
 * ---------------------------------------------------------------- measurements
 * Each frame reads the sampled output after both strobes, and vint and vpost
 * at the falling strobe edges.
-.meas tran vi0 find v(vint)  at=10u
+.meas tran vi0 find v(vint)  at=12u
 .meas tran vf0 find v(vint)  at=49u
-.meas tran pi0 find v(vpost) at=10u
+.meas tran pi0 find v(vpost) at=12u
 .meas tran pf0 find v(vpost) at=49u
-.meas tran li0 find v(vlpf)  at=10u
+.meas tran li0 find v(vlpf)  at=12u
 .meas tran lf0 find v(vlpf)  at=49u
-.meas tran oi0 find v(out)   at=10u
+.meas tran oi0 find v(out)   at=12u
 .meas tran of0 find v(out)   at=49u
-.meas tran hi0 find v(hold)  at=11u
+.meas tran hi0 find v(hold)  at=13u
 .meas tran hf0 find v(hold)  at=49.5u
 
-.meas tran vi1 find v(vint)  at=60u
+.meas tran vi1 find v(vint)  at=62u
 .meas tran vf1 find v(vint)  at=99u
-.meas tran pi1 find v(vpost) at=60u
+.meas tran pi1 find v(vpost) at=62u
 .meas tran pf1 find v(vpost) at=99u
-.meas tran li1 find v(vlpf)  at=60u
+.meas tran li1 find v(vlpf)  at=62u
 .meas tran lf1 find v(vlpf)  at=99u
-.meas tran oi1 find v(out)   at=60u
+.meas tran oi1 find v(out)   at=62u
 .meas tran of1 find v(out)   at=99u
-.meas tran hi1 find v(hold)  at=61u
+.meas tran hi1 find v(hold)  at=63u
 .meas tran hf1 find v(hold)  at=99.5u
 
-.meas tran vi2 find v(vint)  at=110u
+.meas tran vi2 find v(vint)  at=112u
 .meas tran vf2 find v(vint)  at=149u
-.meas tran pi2 find v(vpost) at=110u
+.meas tran pi2 find v(vpost) at=112u
 .meas tran pf2 find v(vpost) at=149u
-.meas tran hi2 find v(hold)  at=111u
+.meas tran hi2 find v(hold)  at=113u
 .meas tran hf2 find v(hold)  at=149.5u
 
 * gain from vint to the sampled output, CDS difference

@@ -24,18 +24,18 @@ vramp rampsrc 0 pwl(0 0.1 {t0+50u} 0.1 {t0+100u} 1.1)
 rramp rampsrc tramp 1k
 
 * ---------------------------------------------------------------- measurement
-* V_i and V_f at 10 and 49 us of each frame (t0 = 1 us)
+* V_i and V_f at 12 and 49 us of each frame (t0 = 1 us)
 .save v(vint)
 .control
 tran 50n 100.5u
-meas tran vi0 find v(vint) at=11u
+meas tran vi0 find v(vint) at=13u
 meas tran vf0 find v(vint) at=50u
-meas tran vi1 find v(vint) at=61u
+meas tran vi1 find v(vint) at=63u
 meas tran vf1 find v(vint) at=100u
 let cf = 1p
 let ctest = 100f
 let slope = 1/50u
-let dt = 39u
+let dt = 37u
 let i0 = -cf*(vf0 - vi0)/dt
 let i1 = -cf*(vf1 - vi1)/dt
 let err = 100*((i1 - i0)/(ctest*slope) - 1)

@@ -34,7 +34,7 @@
 //   follower_gain    0.992         out over vlpf
 //   follower_shift   0.53          out at vlpf = 0, V
 //   noise_rms        2.5e-12       rms of one CDS reading from noise at 100 fF, A
-//   t_cds            39e-6         CDS interval, s
+//   t_cds            37e-6         CDS interval, s
 //   time_step        50e-9         update interval of the output, s
 
 // tst_en and C_test are not modelled, because the test readback is a
@@ -75,7 +75,7 @@ module bilclamp_channel (
     real follower_gain   = 0.992;
     real follower_shift  = 0.53;
     real noise_rms       = 2.5e-12;
-    real t_cds           = 39e-6;
+    real t_cds           = 37e-6;
     real time_step       = 50e-9;
 
     integer seed = 1;

@@ -106,7 +106,7 @@ module sequencer #(
             rst_int  <= frame_end || cycle == 6'd0;
             restore  <= restore && cycle != 6'd0;
             rst_post <= frame_end || cycle < 6'd7;
-            samp_i   <= valid && cycle == 6'd8;
+            samp_i   <= valid && cycle == 6'd10;
             samp_f   <= valid && cycle == 6'd47;
         end
 

@@ -11,7 +11,7 @@
 vsin  sinsrc 0 pulse({vdd} 0 {t0-0.5u} {tedge} {tedge} {3u-tedge} {tframe})
 vrst  rstsrc 0 pulse({vdd} 0 {t0+2u} {tedge} {tedge} {48u-tedge} {tframe})
 vrp   rpsrc  0 pulse({vdd} 0 {t0+8u} {tedge} {tedge} {42u-tedge} {tframe})
-vsi   sisrc  0 pulse(0 {vdd} {t0+9u} {tedge} {tedge} {1u-tedge} {tframe})
+vsi   sisrc  0 pulse(0 {vdd} {t0+11u} {tedge} {tedge} {1u-tedge} {tframe})
 vsf   sfsrc  0 pulse(0 {vdd} {t0+48u} {tedge} {tedge} {1u-tedge} {tframe})
 rsin  sinsrc sin      1k
 rrst  rstsrc rst_int  1k

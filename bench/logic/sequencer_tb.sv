@@ -146,7 +146,7 @@ module sequencer_tb;
             RST_INT:  return time_us >=  0.0 && time_us <  2.0;
             RESTORE:  return time_us >=  0.0 && time_us <  1.0;  // frame 0 only
             RST_POST: return time_us >=  0.0 && time_us <  8.0;
-            SAMP_I:   return time_us >=  9.0 && time_us < 10.0;
+            SAMP_I:   return time_us >= 11.0 && time_us < 12.0;
             SAMP_F:   return time_us >= 48.0 && time_us < 49.0;
             default:  return 1'b0;
         endcase
@@ -348,7 +348,7 @@ module sequencer_tb;
     // the reading.
     localparam int  CDS_PAIRS     = 16;
     localparam real CDS_TOLERANCE = 0.10;
-    localparam real DT            = 39e-6;
+    localparam real DT            = 37e-6;
 
     real v_initial, v_step;
     bit  step_ready = 1'b0;

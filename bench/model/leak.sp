@@ -14,7 +14,7 @@ xdut  in vint vcmd vcmd vcmd sin rst_int restore vssa vssa ib1 vdda vssa integ_c
 .save v(vint)
 .control
 tran 50n 50.5u
-meas tran leak_vi find v(vint) at=10u
+meas tran leak_vi find v(vint) at=12u
 meas tran leak_vf find v(vint) at=49u
 .endc
 .end

@@ -24,7 +24,7 @@ vga   gasrc  0 pwl(0 0 50u 0 {50u+tedge} {vdd})
 rga   gasrc  ga  1k
 vgb   gbsrc  0 pwl(0 0 100u 0 {100u+tedge} {vdd})
 rgb   gbsrc  gb  1k
-vsi   sampi  0     pulse(0 {vdd} 9u  {tedge} {tedge} {1u-tedge} 50u)
+vsi   sampi  0     pulse(0 {vdd} 11u {tedge} {tedge} {1u-tedge} 50u)
 vsf   sampf  sampi pulse(0 {vdd} 48u {tedge} {tedge} {1u-tedge} 50u)
 rsmp  sampf  samp  1k
 

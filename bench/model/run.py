@@ -100,8 +100,8 @@ def fit_integrator(folder, figures, i_leak):
     v_offset = float(np.mean(pad[quiet] - vcmd[quiet]))
     standing = float(np.mean(V_BATH - pad[quiet])) / R_ELEC
     pedestal = value_at(time, vint, base + 2.45e-6) - value_at(time, vint, base + 1.995e-6)
-    i_zero = -cds_current(c_unit, value_at(time, vint, base + 10e-6),
-                          value_at(time, vint, base + 49e-6), 39e-6)
+    i_zero = -cds_current(c_unit, value_at(time, vint, base + 12e-6),
+                          value_at(time, vint, base + 49e-6), 37e-6)
 
     # frame 2, 150 pA from 15 us, less frame 1
     delta = vint - np.interp(time - FRAME, time, vint)
@@ -119,7 +119,7 @@ def fit_integrator(folder, figures, i_leak):
 
 def fit_leak(figures, c_unit):
     """Leakage into the open pad over the CDS interval, positive into the pad."""
-    return -cds_current(c_unit, figure(figures, "leak_vi"), figure(figures, "leak_vf"), 39e-6)
+    return -cds_current(c_unit, figure(figures, "leak_vi"), figure(figures, "leak_vf"), 37e-6)
 
 
 def fit_post(folder):
@@ -128,11 +128,11 @@ def fit_post(folder):
     params = {}
     for frame, gain in enumerate((1, 5, 10)):
         start = frame * FRAME
-        change = value_at(time, vint, start + 49e-6) - value_at(time, vint, start + 10e-6)
+        change = value_at(time, vint, start + 49e-6) - value_at(time, vint, start + 12e-6)
         params[f"post_gain_{gain}"] = -(value_at(time, vpost, start + 49e-6)
-                                        - value_at(time, vpost, start + 10e-6)) / change
-    follower = ((value_at(time, out, 49e-6) - value_at(time, out, 10e-6))
-                / (value_at(time, vlpf, 49e-6) - value_at(time, vlpf, 10e-6)))
+                                        - value_at(time, vpost, start + 12e-6)) / change
+    follower = ((value_at(time, out, 49e-6) - value_at(time, out, 12e-6))
+                / (value_at(time, vlpf, 49e-6) - value_at(time, vlpf, 12e-6)))
     params["follower_gain"] = follower
     params["follower_shift"] = value_at(time, out, 5e-6) - follower * value_at(time, vlpf, 5e-6)
     params["v_mid"] = value_at(time, vmid, 5e-6)
