@@ -54,10 +54,12 @@ xcref cref vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 vcref cref 0 pwl(0 0 1u 1)
 
 * ---------------------------------------------------------------- measurement
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) i(vcref) v(in)
-+ v(xdut.vint) v(xdut.vpost) v(xdut.vmid) v(xdut.vlpf) v(out)
+.save v(samp_i) v(samp_f) v(hold_i) v(holdb_i) v(hold_f) v(holdb_f) i(vcref) v(in)
++ v(xdut.vint) v(xdut.xro.vpost) v(xdut.xro.vmid) v(xdut.xro.vlpf) v(out)
 .control
 tran 5n 201u
+let held_i = v(hold_i) - v(holdb_i)
+let held_f = v(hold_f) - v(holdb_f)
 meas tran cunit find i(vcref) at=0.5u
 let cf = -cunit/1e6
 
@@ -65,9 +67,11 @@ let cf = -cunit/1e6
 foreach frame 1 2 3
   let strobe = $frame + 1
   meas tran ti when v(samp_i)=0.2 fall=$&strobe
-  meas tran vi find v(hold_i) when v(samp_i)=0.2 fall=$&strobe
   meas tran tf when v(samp_f)=0.2 fall=$&strobe
-  meas tran vf find v(hold_f) when v(samp_f)=0.2 fall=$&strobe
+  let readi = ti + 0.2u
+  let readf = tf + 0.2u
+  meas tran vi find held_i at=$&readi
+  meas tran vf find held_f at=$&readf
   let i$frame = cf*(vf - vi)/(gain*(tf - ti))
 end
 
@@ -94,10 +98,10 @@ let t2s = t0 + 100u
 let t2e = t0 + 149u
 let t3s = t0 + 150u
 let t3e = t0 + 199u
-meas tran vmid  find v(xdut.vmid) at=$&t1i
-meas tran vrel  find v(xdut.vpost) at=$&t1i
-meas tran ppos  max v(xdut.vpost) from=$&t2s to=$&t2e
-meas tran pneg  min v(xdut.vpost) from=$&t3s to=$&t3e
+meas tran vmid  find v(xdut.xro.vmid) at=$&t1i
+meas tran vrel  find v(xdut.xro.vpost) at=$&t1i
+meas tran ppos  max v(xdut.xro.vpost) from=$&t2s to=$&t2e
+meas tran pneg  min v(xdut.xro.vpost) from=$&t3s to=$&t3e
 let release = 1000*(vrel - vmid)
 let swingp = 1000*(ppos - vmid)
 let swingn = 1000*(pneg - vmid)
@@ -105,8 +109,8 @@ let swingn = 1000*(pneg - vmid)
 * the other nodes over both full-scale frames
 meas tran vint_min min v(xdut.vint) from=$&t2s to=$&t3e
 meas tran vint_max max v(xdut.vint) from=$&t2s to=$&t3e
-meas tran vlpf_min min v(xdut.vlpf) from=$&t2s to=$&t3e
-meas tran vlpf_max max v(xdut.vlpf) from=$&t2s to=$&t3e
+meas tran vlpf_min min v(xdut.xro.vlpf) from=$&t2s to=$&t3e
+meas tran vlpf_max max v(xdut.xro.vlpf) from=$&t2s to=$&t3e
 meas tran out_min  min v(out)       from=$&t2s to=$&t3e
 meas tran out_max  max v(out)       from=$&t2s to=$&t3e
 

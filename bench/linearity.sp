@@ -31,16 +31,21 @@ iin   bath in pwl(0 -300p
 +     {t0+350u} 200p  {t0+350u+tedge} 300p)
 
 * ---------------------------------------------------------------- records
-* record <frame> <input A> <t_i s> <V_i V> <t_f s> <V_f V>
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f)
+* record <frame> <input A> <t_i s> <V_i V> <t_f s> <V_f V>, with each held
+* voltage read 0.2 us after its strobe, once both sampler switches are open
+.save v(samp_i) v(samp_f) v(hold_i) v(holdb_i) v(hold_f) v(holdb_f)
 .control
 tran 50n 401u
+let held_i = v(hold_i) - v(holdb_i)
+let held_f = v(hold_f) - v(holdb_f)
 foreach frame 1 2 3 4 5 6 7
   let strobe = $frame + 1
   meas tran ti when v(samp_i)=0.2 fall=$&strobe
-  meas tran vi find v(hold_i) when v(samp_i)=0.2 fall=$&strobe
   meas tran tf when v(samp_f)=0.2 fall=$&strobe
-  meas tran vf find v(hold_f) when v(samp_f)=0.2 fall=$&strobe
+  let readi = ti + 0.2u
+  let readf = tf + 0.2u
+  meas tran vi find held_i at=$&readi
+  meas tran vf find held_f at=$&readf
   let level = ($frame - 4)*100p
   echo "record $frame $&level $&ti $&vi $&tf $&vf"
 end

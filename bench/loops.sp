@@ -10,6 +10,7 @@
 .include ../ip/ota_miller.spice
 .include ../ip/integ_net.spice
 .include ../ip/post_net.spice
+.include ../ip/lpf.spice
 .include lib/electrode.spice
 
 * ---------------------------------------------------------------- supplies and references

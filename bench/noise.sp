@@ -24,7 +24,7 @@ iref   vdda    ibias 10u
 xdut  vdda vssa in vcmd vcmd ibias vcmd out vdda vssa vssa vssa vssa vssa vssa vssa
 +     bilclamp_analog
 rdcint xdut.xint.x   xdut.vint  10g noisy=0
-rdcpst xdut.xpost.x2 xdut.vpost 10g noisy=0
+rdcpst xdut.xro.xpost.x2 xdut.xro.vpost 10g noisy=0
 
 * ---------------------------------------------------------------- electrode and input
 xel   in vcmd electrode

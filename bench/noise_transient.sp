@@ -57,14 +57,14 @@ xdut   vdda vssa in vcmd vclamp ibias vcmd out sin rst_int restore vssa vssa rst
 +      vssa vssa bilclamp_analog
 vnoise vclamp vcmd dc 0 ac 1 trrandom(2 {tsample} {tnoise} {sigma} 0)
 rdcint xdut.xint.x   xdut.vint  {rdc} noisy=0
-rdcpst xdut.xpost.x2 xdut.vpost {rdc} noisy=0
+rdcpst xdut.xro.xpost.x2 xdut.xro.vpost {rdc} noisy=0
 
 * ---------------------------------------------------------------- electrode, returned to vcmd
 xel   in vcmd electrode
 
 * ---------------------------------------------------------------- ADC, one sampler for each strobe
-xadci out samp_i hold_i vadc vssa adc_sampler
-xadcf out samp_f hold_f vadc vssa adc_sampler
+xadci out samp_i hold_i holdb_i vadc vssa adc_sampler
+xadcf out samp_f hold_f holdb_f vadc vssa adc_sampler
 
 * ---------------------------------------------------------------- C_F at this corner
 * one unit of the C_F bank, charged by a 1 V/us ramp
@@ -102,8 +102,10 @@ alterparam integrating = 0
 alterparam rdc = 1e15
 alterparam sigma = $&sigma
 reset
-save v(samp_i) v(samp_f) v(hold_i) v(hold_f) i(vcref)
+save v(samp_i) v(samp_f) v(hold_i) v(holdb_i) v(hold_f) v(holdb_f) i(vcref)
 tran 5n $&tstop
+let held_i = v(hold_i) - v(holdb_i)
+let held_f = v(hold_f) - v(holdb_f)
 meas tran cunit find i(vcref) at=0.5u
 let cf = -cunit/1e6
 
@@ -114,9 +116,11 @@ let frame = 1
 while frame <= last
   let strobe = frame + 1
   meas tran ti when v(samp_i)=0.2 fall=$&strobe
-  meas tran vi find v(hold_i) when v(samp_i)=0.2 fall=$&strobe
   meas tran tf when v(samp_f)=0.2 fall=$&strobe
-  meas tran vf find v(hold_f) when v(samp_f)=0.2 fall=$&strobe
+  let readi = ti + 0.2u
+  let readf = tf + 0.2u
+  meas tran vi find held_i at=$&readi
+  meas tran vf find held_f at=$&readf
   let current[frame] = 1e12*cf*(vf - vi)/(tf - ti)
   let reading = current[frame]
   if frame <= quiet

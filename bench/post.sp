@@ -11,7 +11,7 @@ post amplifier, low-pass and follower characterisation
 * The default gmin of 1 pS on the junctions at x2 injects about 1.5 pA, which
 * ramps vpost by 0.6 mV in a frame and reads as a gain error of 0.2%.
 .options reltol=1e-4 gmin=1e-15
-.save v(vint) v(vpost) v(vlpf) v(out) v(hold)
+.save v(vint) v(vpost) v(vlpf) v(out) v(hold) v(holdb)
 
 * ---------------------------------------------------------------- supplies and bias
 vdda  vdda   0 {vdd}
@@ -46,7 +46,7 @@ rint  vintsrc vint 1k
 xpost vint  vpost vmid rst ga gb ib2 vdda 0 postamp
 xlpf  vpost vlpf  0                         lpf
 xbuf  vlpf  out   ibsf vdda 0               sfbuf
-xadc  out   samp  hold vdda 0               adc_sampler
+xadc  out   samp  hold holdb vdda 0         adc_sampler
 
 * ---------------------------------------------------------------- wire load estimates
 cwint  vint  0 15f
@@ -67,8 +67,8 @@ cwout  out   0 20f
 .meas tran lf0 find v(vlpf)  at=49u
 .meas tran oi0 find v(out)   at=12u
 .meas tran of0 find v(out)   at=49u
-.meas tran hi0 find v(hold)  at=13u
-.meas tran hf0 find v(hold)  at=49.5u
+.meas tran hi0 find v(hold,holdb) at=13u
+.meas tran hf0 find v(hold,holdb) at=49.5u
 
 .meas tran vi1 find v(vint)  at=62u
 .meas tran vf1 find v(vint)  at=99u
@@ -78,15 +78,15 @@ cwout  out   0 20f
 .meas tran lf1 find v(vlpf)  at=99u
 .meas tran oi1 find v(out)   at=62u
 .meas tran of1 find v(out)   at=99u
-.meas tran hi1 find v(hold)  at=63u
-.meas tran hf1 find v(hold)  at=99.5u
+.meas tran hi1 find v(hold,holdb) at=63u
+.meas tran hf1 find v(hold,holdb) at=99.5u
 
 .meas tran vi2 find v(vint)  at=112u
 .meas tran vf2 find v(vint)  at=149u
 .meas tran pi2 find v(vpost) at=112u
 .meas tran pf2 find v(vpost) at=149u
-.meas tran hi2 find v(hold)  at=113u
-.meas tran hf2 find v(hold)  at=149.5u
+.meas tran hi2 find v(hold,holdb) at=113u
+.meas tran hf2 find v(hold,holdb) at=149.5u
 
 * gain from vint to the sampled output, CDS difference
 .meas tran gain_g1  param='-(hf0-hi0)/(vf0-vi0)'

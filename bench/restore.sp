@@ -38,7 +38,7 @@ vcref  cref  0 pwl(0 0 1u 1)
 vcrefb crefb 0 0
 
 * ---------------------------------------------------------------- measurement
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(rst_int) v(rst_n) i(vcrefb)
+.save v(samp_i) v(samp_f) v(hold_i) v(holdb_i) v(hold_f) v(holdb_f) v(rst_int) v(rst_n) i(vcrefb)
 + v(xana.vint)
 .tran 50n {tstop}
 .control
@@ -48,14 +48,18 @@ meas tran trelease when v(rst_n)=0.9 rise=last
 meas tran tframe0  when v(rst_int)=0.5 rise=1 td=$&trelease
 meas tran tframe4  when v(rst_int)=0.5 rise=5 td=$&trelease
 meas tran tfirst   when v(samp_i)=0.5 rise=1 td=$&trelease
-meas tran ti1 when v(samp_i)=0.2 fall=1 td=$&trelease
-meas tran ti2 when v(samp_i)=0.2 fall=2 td=$&trelease
-meas tran tf1 when v(samp_f)=0.2 fall=1 td=$&trelease
-meas tran tf2 when v(samp_f)=0.2 fall=2 td=$&trelease
-meas tran vi1 find v(hold_i) when v(samp_i)=0.2 fall=1 td=$&trelease
-meas tran vi2 find v(hold_i) when v(samp_i)=0.2 fall=2 td=$&trelease
-meas tran vf1 find v(hold_f) when v(samp_f)=0.2 fall=1 td=$&trelease
-meas tran vf2 find v(hold_f) when v(samp_f)=0.2 fall=2 td=$&trelease
+
+* held voltages, read 0.2 us after each strobe once both switches are open
+let held_i = v(hold_i) - v(holdb_i)
+let held_f = v(hold_f) - v(holdb_f)
+foreach n 1 2
+  meas tran ti$n when v(samp_i)=0.2 fall=$n td=$&trelease
+  meas tran tf$n when v(samp_f)=0.2 fall=$n td=$&trelease
+  let readi = ti$n + 0.2u
+  let readf = tf$n + 0.2u
+  meas tran vi$n find held_i at=$&readi
+  meas tran vf$n find held_f at=$&readf
+end
 
 * The step comes 202.75 us after the last release, with frame 4.
 let tstep = trelease + 202.75u

@@ -1,26 +1,21 @@
 * ============================================================================
 * channel.spice  bilclamp channel top, analog path and sequencer
 * ============================================================================
-* The leaf cells (integ_core, postamp, lpf, sfbuf, bias, sequencer) are
-* supplied by the netlister of the benches, so this file includes none.
+* The leaf cells (integ_core, readout, sequencer) are supplied by the
+* netlister of the benches, so this file includes none.
 
 * ---------------------------------------------------------------- analog path
 * Switch controls and OTA1's reference are ports here, so benches can drive
 * the path from bench sources or from the co-simulated sequencer.
 .subckt bilclamp_analog vdda vssa in vcmd vclamp ibias tramp out
 + sin rst_int restore cf tst rst_post ga gb
-xbias ibias ib1  ib2  ibsf vmid vdda vssa          bias
-xint  in    vint vcmd vclamp tramp sin rst_int restore cf tst ib1 vdda vssa integ_core
-xpost vint  vpost vmid rst_post ga gb ib2 vdda vssa postamp
-xlpf  vpost vlpf vssa                              lpf
-xbuf  vlpf  out  ibsf vdda vssa                    sfbuf
+xint  in   vint vcmd vclamp tramp sin rst_int restore cf tst ib1 vdda vssa integ_core
+xro   vint out  ibias ib1 rst_post ga gb vdda vssa                            readout
 
 * ---------------------------------------------------------------- wire load estimates
 cwint  vint  vssa 15f
-cwpost vpost vssa 10f
-cwlpf  vlpf  vssa 5f
 cwout  out   vssa 20f
-cwmid  vmid  vssa 20f
+cwib1  ib1   vssa 10f
 
 * control lines run about 100 um from the sequencer to the switches
 cwsin  sin      vssa 10f

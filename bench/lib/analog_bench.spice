@@ -12,5 +12,5 @@ rcmd   vcmdsrc vcmd 100
 iref   vdda    ibias 10u
 
 * ---------------------------------------------------------------- ADC, one sampler for each strobe
-xadci  out samp_i hold_i vadc vssa adc_sampler
-xadcf  out samp_f hold_f vadc vssa adc_sampler
+xadci  out samp_i hold_i holdb_i vadc vssa adc_sampler
+xadcf  out samp_f hold_f holdb_f vadc vssa adc_sampler

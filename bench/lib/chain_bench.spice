@@ -38,5 +38,5 @@ xana  vdda vssa in vcmd vclamp ibias vcmd out sin rst_int restore cf tst_en
 vos   vclamp vcmd {vos}
 
 * ---------------------------------------------------------------- ADC, one sampler for each strobe
-xadci  out samp_i hold_i vadc vssa adc_sampler
-xadcf  out samp_f hold_f vadc vssa adc_sampler
+xadci  out samp_i hold_i holdb_i vadc vssa adc_sampler
+xadcf  out samp_f hold_f holdb_f vadc vssa adc_sampler

@@ -2,8 +2,9 @@
 * chain_readback.spice  +200 pA step read through the whole channel
 * ============================================================================
 * Frames 0 to 2 after rst_n restore the pad at 1 pF and give no strobes.
-* Frame 3 reads the electrode with no stimulus and frame 4 with the step,
-* which starts with frame 4 at 205 us while Sin is open.
+* Frame 3 reads the electrode with no stimulus and frames 4 to 6 the step,
+* which starts with frame 4 at 205 us while Sin is open. Frame 4 is the
+* first valid reading of the step, and frame 6 stands for the settled one.
 
 * ---------------------------------------------------------------- references and reset
 vcmds  vcmdsrc 0 {vcmd}
@@ -26,10 +27,10 @@ vcref  cref  0 pwl(0 0 1u 1)
 vcrefb crefb 0 0
 
 * ---------------------------------------------------------------- measurement
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) v(rst_int) i(vcrefb) v(out) v(bath)
+.save v(samp_i) v(samp_f) v(hold_i) v(holdb_i) v(hold_f) v(holdb_f) v(rst_int) i(vcrefb) v(out) v(bath)
 + v(xana.vint) v(vcmd) v(in)
 .control
-tran 50n 254.5u
+tran 50n 354.5u
 meas tran cunit   find i(vcrefb) at=0.5u
 meas tran vref    find v(vcmd) at=150u
 meas tran vpad    find v(in) at=150u
@@ -38,14 +39,18 @@ meas tran tframe0 when v(rst_int)=0.5 rise=1
 meas tran tframe4 when v(rst_int)=0.5 rise=5
 meas tran tend3   when v(rst_int)=0.5 fall=4
 meas tran tfirst  when v(samp_i)=0.5 rise=1
-meas tran ti1 when v(samp_i)=0.2 fall=1
-meas tran ti2 when v(samp_i)=0.2 fall=2
-meas tran tf1 when v(samp_f)=0.2 fall=1
-meas tran tf2 when v(samp_f)=0.2 fall=2
-meas tran vi1 find v(hold_i) when v(samp_i)=0.2 fall=1
-meas tran vi2 find v(hold_i) when v(samp_i)=0.2 fall=2
-meas tran vf1 find v(hold_f) when v(samp_f)=0.2 fall=1
-meas tran vf2 find v(hold_f) when v(samp_f)=0.2 fall=2
+
+* held voltages, read 0.2 us after each strobe once both switches are open
+let held_i = v(hold_i) - v(holdb_i)
+let held_f = v(hold_f) - v(holdb_f)
+foreach n 1 2 3 4
+  meas tran ti$n when v(samp_i)=0.2 fall=$n
+  meas tran tf$n when v(samp_f)=0.2 fall=$n
+  let readi = ti$n + 0.2u
+  let readf = tf$n + 0.2u
+  meas tran vi$n find held_i at=$&readi
+  meas tran vf$n find held_f at=$&readf
+end
 
 * The step is placed at 205 us, so the sequencer must start frame 4 there.
 if abs(tframe4 - 205u) > 0.1u
@@ -65,7 +70,13 @@ let cf = cunit/1e6
 let gain = 1
 let i1 = cf*(vf1 - vi1)/(gain*(tf1 - ti1))
 let i2 = cf*(vf2 - vi2)/(gain*(tf2 - ti2))
+let i4 = cf*(vf4 - vi4)/(gain*(tf4 - ti4))
 let err = 100*((i2 - i1)/200p - 1)
+
+* loop memory apart from gain, the first reading of the step against the
+* third
+let memory = 100*((i2 - i1)/(i4 - i1) - 1)
+let gainerr = 100*((i4 - i1)/200p - 1)
 
 * the same reading taken from vint at the strobe times, which leaves out the
 * post amplifier, low-pass, follower and sampler
@@ -80,6 +91,8 @@ let standing = (vbathv - vpad)/10g
 let ioffset = 1e12*(i1 - standing)
 let frames = floor((tfirst - tframe0)/50u)
 echo "err_pct = $&err"
+echo "memory_pct = $&memory"
+echo "gain_err_pct = $&gainerr"
 echo "ioffset_pa = $&ioffset"
 echo "vint_err_pct = $&errint"
 echo "pedestal_mv = $&pedestal"

@@ -8,6 +8,10 @@
 * by a source near the voltage of OTA1's bias input.
 .param tedge=2n
 .option reltol=1e-5 gmin=1e-15
+.include ../../ip/postamp.spice
+.include ../../ip/lpf.spice
+.include ../../ip/sfbuf.spice
+.include ../../ip/bias.spice
 .include ../lib/adc_sampler.spice
 
 * ---------------------------------------------------------------- supplies and bias
@@ -37,7 +41,7 @@ rint  vintsrc vint 1k
 xpost vint  vpost vmid rst ga gb ib2 vdda vssa postamp
 xlpf  vpost vlpf  vssa                         lpf
 xbuf  vlpf  out   ibsf vdda vssa               sfbuf
-xadc  out   samp  hold vdda vssa               adc_sampler
+xadc  out   samp  hold holdb vdda vssa         adc_sampler
 
 * ---------------------------------------------------------------- wire load estimates
 cwint  vint  vssa 15f

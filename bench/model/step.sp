@@ -33,19 +33,24 @@ xcref  cref crefb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 vcref  cref  0 pwl(0 0 1u 1)
 vcrefb crefb 0 0
 
-.save v(samp_i) v(samp_f) v(hold_i) v(hold_f) i(vcrefb) v(out)
+.save v(samp_i) v(samp_f) v(hold_i) v(holdb_i) v(hold_f) v(holdb_f) i(vcrefb) v(out)
 .control
 tran 50n 150.5u
 meas tran cunit find i(vcrefb) at=0.5u
 let c_unit = cunit/1e6
 echo "c_unit = $&c_unit"
-meas tran ti1 when v(samp_i)=0.2 fall=2
-meas tran ti2 when v(samp_i)=0.2 fall=3
-meas tran tf1 when v(samp_f)=0.2 fall=2
-meas tran tf2 when v(samp_f)=0.2 fall=3
-meas tran vi1 find v(hold_i) when v(samp_i)=0.2 fall=2
-meas tran vi2 find v(hold_i) when v(samp_i)=0.2 fall=3
-meas tran vf1 find v(hold_f) when v(samp_f)=0.2 fall=2
-meas tran vf2 find v(hold_f) when v(samp_f)=0.2 fall=3
+
+* held voltages, read 0.2 us after each strobe once both switches are open
+let held_i = v(hold_i) - v(holdb_i)
+let held_f = v(hold_f) - v(holdb_f)
+foreach n 1 2
+  let strobe = $n + 1
+  meas tran ti$n when v(samp_i)=0.2 fall=$&strobe
+  meas tran tf$n when v(samp_f)=0.2 fall=$&strobe
+  let readi = ti$n + 0.2u
+  let readf = tf$n + 0.2u
+  meas tran vi$n find held_i at=$&readi
+  meas tran vf$n find held_f at=$&readf
+end
 .endc
 .end
