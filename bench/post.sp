@@ -11,7 +11,7 @@ post amplifier, low-pass and follower characterisation
 * The default gmin of 1 pS on the junctions at x2 injects about 1.5 pA, which
 * ramps vpost by 0.6 mV in a frame and reads as a gain error of 0.2%.
 .options reltol=1e-4 gmin=1e-15
-.save v(vint) v(vpost) v(vlpf) v(out) v(hold) v(holdb)
+.save v(vint) v(vpost) v(vlpf) v(out) v(hold) v(holdb) v(samp) v(vdda)
 
 * ---------------------------------------------------------------- supplies and bias
 vdda  vdda   0 {vdd}
@@ -54,56 +54,62 @@ cwpost vpost 0 10f
 cwlpf  vlpf  0 5f
 cwout  out   0 20f
 
-.tran 20n 150u
-
 * ---------------------------------------------------------------- measurements
-* Each frame reads the sampled output after both strobes, and vint and vpost
-* at the falling strobe edges.
-.meas tran vi0 find v(vint)  at=12u
-.meas tran vf0 find v(vint)  at=49u
-.meas tran pi0 find v(vpost) at=12u
-.meas tran pf0 find v(vpost) at=49u
-.meas tran li0 find v(vlpf)  at=12u
-.meas tran lf0 find v(vlpf)  at=49u
-.meas tran oi0 find v(out)   at=12u
-.meas tran of0 find v(out)   at=49u
-.meas tran hi0 find v(hold,holdb) at=13u
-.meas tran hf0 find v(hold,holdb) at=49.5u
-
-.meas tran vi1 find v(vint)  at=62u
-.meas tran vf1 find v(vint)  at=99u
-.meas tran pi1 find v(vpost) at=62u
-.meas tran pf1 find v(vpost) at=99u
-.meas tran li1 find v(vlpf)  at=62u
-.meas tran lf1 find v(vlpf)  at=99u
-.meas tran oi1 find v(out)   at=62u
-.meas tran of1 find v(out)   at=99u
-.meas tran hi1 find v(hold,holdb) at=63u
-.meas tran hf1 find v(hold,holdb) at=99.5u
-
-.meas tran vi2 find v(vint)  at=112u
-.meas tran vf2 find v(vint)  at=149u
-.meas tran pi2 find v(vpost) at=112u
-.meas tran pf2 find v(vpost) at=149u
-.meas tran hi2 find v(hold,holdb) at=113u
-.meas tran hf2 find v(hold,holdb) at=149.5u
+* Each frame reads vint, vpost, vlpf and out at the falling strobe edges, and
+* the held voltage across the sampler 0.2 us after each edge, once both of
+* its switches are open.
+.control
+tran 20n 150u
+let held = v(hold) - v(holdb)
+foreach frame 0 1 2
+  let strobe_i = 2*$frame + 1
+  let strobe_f = 2*$frame + 2
+  meas tran ti$frame when v(samp)=0.2 fall=$&strobe_i
+  meas tran tf$frame when v(samp)=0.2 fall=$&strobe_f
+  let edgei = ti$frame
+  let edgef = tf$frame
+  let readi = edgei + 0.2u
+  let readf = edgef + 0.2u
+  meas tran hi$frame find held     at=$&readi
+  meas tran hf$frame find held     at=$&readf
+  meas tran vi$frame find v(vint)  at=$&edgei
+  meas tran vf$frame find v(vint)  at=$&edgef
+  meas tran pi$frame find v(vpost) at=$&edgei
+  meas tran pf$frame find v(vpost) at=$&edgef
+  meas tran li$frame find v(vlpf)  at=$&edgei
+  meas tran lf$frame find v(vlpf)  at=$&edgef
+  meas tran oi$frame find v(out)   at=$&edgei
+  meas tran of$frame find v(out)   at=$&edgef
+end
 
 * gain from vint to the sampled output, CDS difference
-.meas tran gain_g1  param='-(hf0-hi0)/(vf0-vi0)'
-.meas tran gain_g5  param='-(hf1-hi1)/(vf1-vi1)'
-.meas tran gain_g10 param='-(hf2-hi2)/(vf2-vi2)'
+let gain_g1  = -(hf0 - hi0)/(vf0 - vi0)
+let gain_g5  = -(hf1 - hi1)/(vf1 - vi1)
+let gain_g10 = -(hf2 - hi2)/(vf2 - vi2)
 
 * post amplifier alone, error against the nominal gain
-.meas tran err_g1_pct  param='100*(-(pf0-pi0)/(vf0-vi0)/1  - 1)'
-.meas tran err_g5_pct  param='100*(-(pf1-pi1)/(vf1-vi1)/5  - 1)'
-.meas tran err_g10_pct param='100*(-(pf2-pi2)/(vf2-vi2)/10 - 1)'
+let err_g1  = 100*(-(pf0 - pi0)/(vf0 - vi0)/1  - 1)
+let err_g5  = 100*(-(pf1 - pi1)/(vf1 - vi1)/5  - 1)
+let err_g10 = 100*(-(pf2 - pi2)/(vf2 - vi2)/10 - 1)
 
 * follower over the upper and the lower half of the range
-.meas tran sf_gain_hi param='(of0-oi0)/(lf0-li0)'
-.meas tran sf_gain_lo param='(of1-oi1)/(lf1-li1)'
+let sf_hi = (of0 - oi0)/(lf0 - li0)
+let sf_lo = (of1 - oi1)/(lf1 - li1)
 
 * follower output with its input at vmid +/- 0.28 V
-.meas tran out_hi find v(out) when v(vlpf)='vm+0.28' from=8u  to=50u
-.meas tran out_lo find v(out) when v(vlpf)='vm-0.28' from=58u to=100u
+let vm_top = 0.275*v(vdda)[0] + 0.28
+let vm_bottom = 0.275*v(vdda)[0] - 0.28
+meas tran out_hi find v(out) when v(vlpf)=$&vm_top    from=8u  to=50u
+meas tran out_lo find v(out) when v(vlpf)=$&vm_bottom from=58u to=100u
+
+echo "gain_g1 = $&gain_g1"
+echo "gain_g5 = $&gain_g5"
+echo "gain_g10 = $&gain_g10"
+echo "err_g1_pct = $&err_g1"
+echo "err_g5_pct = $&err_g5"
+echo "err_g10_pct = $&err_g10"
+echo "sf_gain_hi = $&sf_hi"
+echo "sf_gain_lo = $&sf_lo"
+.endc
 
 .end

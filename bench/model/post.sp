@@ -1,25 +1,20 @@
-* bilclamp model fit, post amplifier, low-pass and follower
+* bilclamp model fit, readout
 * ============================================================================
-* post.sp  Stage gains, low-pass lag and output level
+* post.sp  Stage gains, low-pass lag and output level of the readout
 * ============================================================================
 * Frames 0, 1 and 2 run at G = 1, 5 and 10. A ramp on vint, driven from the
 * bench through 1 kOhm, takes vpost about 0.25 V from vmid by the V_f strobe.
-* The bias block makes vmid and the follower's sink. Its OTA1 sink is held
-* by a source near the voltage of OTA1's bias input.
+* The readout's own bias block makes vmid and the sinks, and its OTA1 sink
+* feeds a diode of OTA1's mirror drawing, as in the channel.
 .param tedge=2n
 .option reltol=1e-5 gmin=1e-15
-.include ../../ip/postamp.spice
-.include ../../ip/lpf.spice
-.include ../../ip/sfbuf.spice
-.include ../../ip/bias.spice
 .include ../lib/adc_sampler.spice
 
 * ---------------------------------------------------------------- supplies and bias
 vdda  vdda   0 {vdd}
 vssa  vssa   0 0
 iref  vdda   ibias 10u
-vib1  ib1    0 {vdd-0.8}
-xbias ibias  ib1 ib2 ibsf vmid vdda vssa bias
+xmib1 ib1    ib1 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---------------------------------------------------------------- frame controls
 vrst  rstsrc 0 pulse({vdd} 0 8u {tedge} {tedge} {42u-2*tedge} 50u)
@@ -37,23 +32,19 @@ vints vintsrc 0 pwl(0 0.50 8u 0.50 50u 0.295 50.5u 0.40 58u 0.40 100u 0.451
 +                   100.5u 0.50 108u 0.50 150u 0.4745)
 rint  vintsrc vint 1k
 
-* ---------------------------------------------------------------- devices under test
-xpost vint  vpost vmid rst ga gb ib2 vdda vssa postamp
-xlpf  vpost vlpf  vssa                         lpf
-xbuf  vlpf  out   ibsf vdda vssa               sfbuf
-xadc  out   samp  hold holdb vdda vssa         adc_sampler
+* ---------------------------------------------------------------- device under test
+xro   vint  out   ibias ib1   rst  ga gb vdda vssa readout
+xadc  out   samp  hold  holdb vdda vssa           adc_sampler
 
 * ---------------------------------------------------------------- wire load estimates
 cwint  vint  vssa 15f
-cwpost vpost vssa 10f
-cwlpf  vlpf  vssa 5f
 cwout  out   vssa 20f
-cwmid  vmid  vssa 20f
+cwib1  ib1   vssa 10f
 
-.save v(vint) v(vpost) v(vlpf) v(out) v(hold) v(vmid)
+.save v(vint) v(xro.vpost) v(xro.vlpf) v(out) v(xro.vmid)
 .control
 tran 20n 150u
-linearize v(vint) v(vpost) v(vlpf) v(out) v(hold) v(vmid)
-wrdata post.txt v(vint) v(vpost) v(vlpf) v(out) v(hold) v(vmid)
+linearize v(vint) v(xro.vpost) v(xro.vlpf) v(out) v(xro.vmid)
+wrdata post.txt v(vint) v(xro.vpost) v(xro.vlpf) v(out) v(xro.vmid)
 .endc
 .end

@@ -123,8 +123,8 @@ def fit_leak(figures, c_unit):
 
 
 def fit_post(folder):
-    """Stage gains, low-pass lag and output level from the post deck."""
-    time, (vint, vpost, vlpf, out, _hold, vmid) = read_waves(folder / "post.txt", 6)
+    """Stage gains, low-pass lag and output level from the readout deck."""
+    time, (vint, vpost, vlpf, out, vmid) = read_waves(folder / "post.txt", 5)
     params = {}
     for frame, gain in enumerate((1, 5, 10)):
         start = frame * FRAME
