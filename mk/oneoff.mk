@@ -10,7 +10,7 @@ ONEOFF_FIGURES := python3 scripts/run_figures.py
 CROSSINGS        := fast_hot_low_supply slow_cold_high_supply
 CROSSING_BENCHES := ota post offset reset testcap leakage loops noise linearity power chain
 
-FULLSCALE_FIGURES := itotal_pos_pa,itotal_neg_pa,izero_pa,icds_pos_pa,icds_neg_pa,err_pos_pct,err_neg_pct,vmid_v,vpost_release_mv,vpost_pos_mv,vpost_neg_mv,vint_min_v,vint_max_v,vlpf_min_v,vlpf_max_v,out_min_v,out_max_v,range_misses
+FULLSCALE_FIGURES := fullscale_pa,cf_ff,reference_pa,itotal_pos_pa,itotal_neg_pa,step_pos_pct,step_neg_pct,reversal_pct,settled_neg_pct,memory_neg_pct,vmid_v,vpost_pos_mv,vpost_neg_mv,vint_min_v,vint_max_v,vlpf_min_v,vlpf_max_v,out_min_v,out_max_v
 BATH_FIGURES      := err_pct,ioffset_pa,pedestal_mv,frames_to_valid
 
 .PHONY: fullscale bath-vssa transient-noise crossings
@@ -24,13 +24,29 @@ oneoff_record = cat $(ONEOFF_DIR)/$(1).log; \
 	  > $(ONEOFF_DIR)/$(1).txt || status=1; \
 	cat $(ONEOFF_DIR)/$(1).txt; exit $$status
 
-# ---------------------------------------------------------------- full scale, G = 5 and 10
+# ---------------------------------------------------------------- full scale of the other modes
+# The mode rows hold G = 5 and 10 at 100 fF and G = 1 at 1 pF. This target
+# runs the mode bench on the other three modes at both cap corners and both
+# vcmd. Each run's linearity from the post script follows its figures.
+FULLSCALE_CORNERS := ss_cold,ff_hot
+
 fullscale: sequencer layout
 	@mkdir -p $(ONEOFF_DIR)
 	@status=0; \
-	$(ONEOFF_SIM) $(ONEOFF_CONFIG) fullscale --corner ss_cold --at gain=5,10 --at vcmd=0.3,0.7 \
-	  --out $(ONEOFF_DIR)/fullscale > $(ONEOFF_DIR)/fullscale.log 2>&1 || status=1; \
-	$(call oneoff_record,fullscale,FULLSCALE_FIGURES)
+	$(ONEOFF_SIM) signoff/bilclamp.toml modes --corner $(FULLSCALE_CORNERS) \
+	  --at cf_sel=0 --at gain=1 --at vcmd=0.3,0.7 \
+	  --out $(ONEOFF_DIR)/fullscale_g1 > $(ONEOFF_DIR)/fullscale.log 2>&1 || status=1; \
+	$(ONEOFF_SIM) signoff/bilclamp.toml modes --corner $(FULLSCALE_CORNERS) \
+	  --at cf_sel=1 --at gain=5,10 --at vcmd=0.3,0.7 \
+	  --out $(ONEOFF_DIR)/fullscale_cf1p >> $(ONEOFF_DIR)/fullscale.log 2>&1 || status=1; \
+	cat $(ONEOFF_DIR)/fullscale.log; \
+	for folder in fullscale_g1 fullscale_cf1p; do \
+	  $(ONEOFF_FIGURES) $(ONEOFF_DIR)/$$folder --figures $(FULLSCALE_FIGURES) || status=1; \
+	  for post in $(ONEOFF_DIR)/$$folder/spec/*/*/post.log; do \
+	    echo "$$post"; cat "$$post" || status=1; \
+	  done; \
+	done > $(ONEOFF_DIR)/fullscale.txt; \
+	cat $(ONEOFF_DIR)/fullscale.txt; exit $$status
 
 # ---------------------------------------------------------------- bath at vssa
 bath-vssa: sequencer layout
