@@ -40,7 +40,7 @@
 .param izero     = {-standing}
 .param ihalfp    = {fullscale/2 - standing}
 
-.csparam gain={gain} units={units} fullscale={fullscale} vbath={vbath} t0={t0}
+.csparam gain={gain} units={units} fullscale={fullscale} vbath={vbath} t0={t0} vdd={vdd}
 .csparam ipos={ipos} ineg={ineg} ihalfn={ihalfn} izero={izero} ihalfp={ihalfp}
 
 * ---------------------------------------------------------------- device under test
@@ -128,19 +128,39 @@ meas tran vpadn find v(in) at=$&tneg
 let totalp = 1e12*(ipos + (vbath - vpadp)/10g)
 let totaln = 1e12*(ineg + (vbath - vpadn)/10g)
 
-* node extremes over the full-scale frames 2, 3, 5 and 6, vpost against vmid
-let tstart = t0 + 100u
-let tstop  = t0 + 349u
-let tmid   = t0 + 60u
-meas tran vmid     find v(xdut.xro.vmid) at=$&tmid
-meas tran post_max max v(xdut.xro.vpost) from=$&tstart to=$&tstop
-meas tran post_min min v(xdut.xro.vpost) from=$&tstart to=$&tstop
-meas tran vint_max max v(xdut.vint)      from=$&tstart to=$&tstop
-meas tran vint_min min v(xdut.vint)      from=$&tstart to=$&tstop
-meas tran vlpf_max max v(xdut.xro.vlpf)  from=$&tstart to=$&tstop
-meas tran vlpf_min min v(xdut.xro.vlpf)  from=$&tstart to=$&tstop
-meas tran out_max  max v(out)            from=$&tstart to=$&tstop
-meas tran out_min  min v(out)            from=$&tstart to=$&tstop
+* node extremes over the full-scale frames 2, 3, 5 and 6, up to V_f, vint
+* from Sin closing and the readout from the post-amplifier release
+let tmid = t0 + 60u
+meas tran vmid find v(xdut.xro.vmid) at=$&tmid
+let post_max = 0
+let post_min = vdd
+let vint_max = 0
+let vint_min = vdd
+let vlpf_max = 0
+let vlpf_min = vdd
+let out_max  = 0
+let out_min  = vdd
+foreach frame 2 3 5 6
+  let tsin  = t0 + $frame*50u + 2.5u
+  let trel  = t0 + $frame*50u + 8u
+  let tstop = t0 + $frame*50u + 49u
+  meas tran high max v(xdut.vint) from=$&tsin to=$&tstop
+  meas tran low  min v(xdut.vint) from=$&tsin to=$&tstop
+  let vint_max = vint_max > high ? vint_max : high
+  let vint_min = vint_min < low ? vint_min : low
+  meas tran high max v(xdut.xro.vpost) from=$&trel to=$&tstop
+  meas tran low  min v(xdut.xro.vpost) from=$&trel to=$&tstop
+  let post_max = post_max > high ? post_max : high
+  let post_min = post_min < low ? post_min : low
+  meas tran high max v(xdut.xro.vlpf) from=$&trel to=$&tstop
+  meas tran low  min v(xdut.xro.vlpf) from=$&trel to=$&tstop
+  let vlpf_max = vlpf_max > high ? vlpf_max : high
+  let vlpf_min = vlpf_min < low ? vlpf_min : low
+  meas tran high max v(out) from=$&trel to=$&tstop
+  meas tran low  min v(out) from=$&trel to=$&tstop
+  let out_max = out_max > high ? out_max : high
+  let out_min = out_min < low ? out_min : low
+end
 let swingp = 1000*(post_max - vmid)
 let swingn = 1000*(post_min - vmid)
 
