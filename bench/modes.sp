@@ -40,7 +40,7 @@
 .param izero     = {-standing}
 .param ihalfp    = {fullscale/2 - standing}
 
-.csparam gain={gain} units={units} fullscale={fullscale} vbath={vbath} t0={t0} vdd={vdd}
+.csparam gain={gain} units={units} fullscale={fullscale} vbath={vbath} t0={t0}
 .csparam ipos={ipos} ineg={ineg} ihalfn={ihalfn} izero={izero} ihalfp={ihalfp}
 
 * ---------------------------------------------------------------- device under test
@@ -132,35 +132,45 @@ let totaln = 1e12*(ineg + (vbath - vpadn)/10g)
 * from Sin closing and the readout from the post-amplifier release
 let tmid = t0 + 60u
 meas tran vmid find v(xdut.xro.vmid) at=$&tmid
-let post_max = 0
-let post_min = vdd
-let vint_max = 0
-let vint_min = vdd
-let vlpf_max = 0
-let vlpf_min = vdd
-let out_max  = 0
-let out_min  = vdd
+let vint_high = vector(4)
+let vint_low  = vector(4)
+let post_high = vector(4)
+let post_low  = vector(4)
+let vlpf_high = vector(4)
+let vlpf_low  = vector(4)
+let out_high  = vector(4)
+let out_low   = vector(4)
+let index = 0
 foreach frame 2 3 5 6
   let tsin  = t0 + $frame*50u + 2.5u
   let trel  = t0 + $frame*50u + 8u
   let tstop = t0 + $frame*50u + 49u
   meas tran high max v(xdut.vint) from=$&tsin to=$&tstop
   meas tran low  min v(xdut.vint) from=$&tsin to=$&tstop
-  let vint_max = vint_max > high ? vint_max : high
-  let vint_min = vint_min < low ? vint_min : low
+  let vint_high[index] = high
+  let vint_low[index]  = low
   meas tran high max v(xdut.xro.vpost) from=$&trel to=$&tstop
   meas tran low  min v(xdut.xro.vpost) from=$&trel to=$&tstop
-  let post_max = post_max > high ? post_max : high
-  let post_min = post_min < low ? post_min : low
+  let post_high[index] = high
+  let post_low[index]  = low
   meas tran high max v(xdut.xro.vlpf) from=$&trel to=$&tstop
   meas tran low  min v(xdut.xro.vlpf) from=$&trel to=$&tstop
-  let vlpf_max = vlpf_max > high ? vlpf_max : high
-  let vlpf_min = vlpf_min < low ? vlpf_min : low
+  let vlpf_high[index] = high
+  let vlpf_low[index]  = low
   meas tran high max v(out) from=$&trel to=$&tstop
   meas tran low  min v(out) from=$&trel to=$&tstop
-  let out_max = out_max > high ? out_max : high
-  let out_min = out_min < low ? out_min : low
+  let out_high[index] = high
+  let out_low[index]  = low
+  let index = index + 1
 end
+let vint_max = vecmax(vint_high)
+let vint_min = vecmin(vint_low)
+let post_max = vecmax(post_high)
+let post_min = vecmin(post_low)
+let vlpf_max = vecmax(vlpf_high)
+let vlpf_min = vecmin(vlpf_low)
+let out_max  = vecmax(out_high)
+let out_min  = vecmin(out_low)
 let swingp = 1000*(post_max - vmid)
 let swingn = 1000*(post_min - vmid)
 
