@@ -4,8 +4,10 @@
 * ============================================================================
 * Each loop is broken at its OTA output by a series voltage probe and a shunt
 * current probe. Two AC runs give the loop gain with the loading of both
-* sides kept. The OTAs take 5 uA bias sinks. Integrating and amplifying
-* loops get a noiseless 10 GOhm DC path across their feedback capacitor.
+* sides kept. Integrating and amplifying loops get a noiseless 10 GOhm DC
+* path across their feedback capacitor. The loops are built from the
+* schematics of the OTA and the switch networks, because the loops are broken
+* inside the drawn blocks.
 .param vcmd=0.5 celec=47p
 .include ../ip/ota_miller.spice
 .include ../ip/integ_net.spice
@@ -50,7 +52,7 @@ xl7 a7 b7 ib7 vcmd vmid vdda vssa vssa vdda vssa post_loop
 xl8 a8 b8 ib8 vcmd vmid vdda vdda vssa vdda vssa post_loop
 xl9 a9 b9 ib9 vcmd vmid vdda vdda vdda vdda vssa post_loop
 
-* ---------------------------------------------------------------- probes and bias sinks
+* ---------------------------------------------------------------- probes
 vp1 a1 b1 dc 0 ac 1
 vp2 a2 b2 dc 0 ac 1
 vp3 a3 b3 dc 0 ac 1
@@ -69,15 +71,19 @@ ip6 0 b6 dc 0 ac 0
 ip7 0 b7 dc 0 ac 0
 ip8 0 b8 dc 0 ac 0
 ip9 0 b9 dc 0 ac 0
-ib1 ib1 vssa 5u
-ib2 ib2 vssa 5u
-ib3 ib3 vssa 5u
-ib4 ib4 vssa 5u
-ib5 ib5 vssa 5u
-ib6 ib6 vssa 5u
-ib7 ib7 vssa 5u
-ib8 ib8 vssa 5u
-ib9 ib9 vssa 5u
+
+* ---------------------------------------------------------------- bias sinks
+* OTA1 and OTA2 take the currents that the bias block gives them
+.param ibota1=7.5u ibota2=5u
+ib1 ib1 vssa {ibota1}
+ib2 ib2 vssa {ibota1}
+ib3 ib3 vssa {ibota1}
+ib4 ib4 vssa {ibota2}
+ib5 ib5 vssa {ibota2}
+ib6 ib6 vssa {ibota2}
+ib7 ib7 vssa {ibota2}
+ib8 ib8 vssa {ibota2}
+ib9 ib9 vssa {ibota2}
 
 .control
 * voltage injection

@@ -9,9 +9,11 @@ ota_miller characterisation
 .options sparse
 
 * ---------------------------------------------------------------- supply and bias
+* OTA1's bias current, as the bias block gives it in the channel
+.param ib1=7.5u
 vdd   vdda 0 {vdd}
 vss   vssa 0 0
-iib   ib   0 5u
+iib   ib   0 {ib1}
 
 * ---------------------------------------------------------------- follower, loop broken
 * The loop is broken at the output by 1 MH to inm and 1 kF from inm to vcin.
@@ -30,7 +32,7 @@ vcin  cin  0    dc 0 ac 0
 * Second copy for the reset loop. The output drives the 4 pF summing node
 * through 500 Ohm, and v(xr)/v(inpr) is the loop gain.
 xotr  inpr inmr outr ib2 vdda vssa ota_miller
-iib2  ib2  0 5u
+iib2  ib2  0 {ib1}
 clr   outr 0 5.5p
 rsw   outr xr   500
 cxr   xr   0    4p
@@ -77,13 +79,68 @@ foreach vc 0.3 0.7
   alter vin ac = 1
 
   * input noise, white level at 100 kHz (point 80 of the sweep)
-  noise v(out) vin dec 20 10 10meg
+  noise v(out) vin dec 20 10 10meg 1
   setplot previous
   let density = inoise_spectrum
   let fnoise = frequency
   let white = density[80]
   let ew_nv = white * 1e9
   print ew_nv
+
+  * share of each device group in the output noise at 100 kHz, in percent
+  let total = onoise_spectrum[80]^2
+  let listed = 0
+  let part = 0
+  foreach member .m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt .m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt
+    let part = part + onoise{$member}[80]^2
+  end
+  let listed = listed + part
+  let share = 100*part/total
+  echo "ew_share_pair_pct = $&share"
+
+  let part = 0
+  foreach member .m.xota.xn1.msky130_fd_pr__nfet_01v8 .m.xota.xn2.msky130_fd_pr__nfet_01v8 _r.xota.xr1.x0.rbody _r.xota.xr1.x0.rhead _r.xota.xr2.x0.rbody _r.xota.xr2.x0.rhead
+    let part = part + onoise{$member}[80]^2
+  end
+  let listed = listed + part
+  let share = 100*part/total
+  echo "ew_share_sinks_pct = $&share"
+
+  let part = 0
+  foreach member .m.xota.xn3.msky130_fd_pr__nfet_01v8 .m.xota.xn4.msky130_fd_pr__nfet_01v8 .m.xota.xp3.msky130_fd_pr__pfet_01v8_lvt .m.xota.xp4.msky130_fd_pr__pfet_01v8_lvt
+    let part = part + onoise{$member}[80]^2
+  end
+  let listed = listed + part
+  let share = 100*part/total
+  echo "ew_share_cascodes_pct = $&share"
+
+  let part = 0
+  foreach member .m.xota.xp1.msky130_fd_pr__pfet_01v8_lvt .m.xota.xp2.msky130_fd_pr__pfet_01v8_lvt
+    let part = part + onoise{$member}[80]^2
+  end
+  let listed = listed + part
+  let share = 100*part/total
+  echo "ew_share_mirror_pct = $&share"
+
+  let part = 0
+  foreach member .m.xota.xp6.msky130_fd_pr__pfet_01v8_lvt .m.xota.xn6.msky130_fd_pr__nfet_01v8 _r.xota.xrz.x0.rbody _r.xota.xrz.x0.rhead
+    let part = part + onoise{$member}[80]^2
+  end
+  let listed = listed + part
+  let share = 100*part/total
+  echo "ew_share_second_pct = $&share"
+
+  let part = 0
+  foreach member .m.xota.xmb.msky130_fd_pr__pfet_01v8 .m.xota.xmt.msky130_fd_pr__pfet_01v8 .m.xota.xmr1.msky130_fd_pr__pfet_01v8 .m.xota.xmr2.msky130_fd_pr__pfet_01v8 .m.xota.xmr3.msky130_fd_pr__pfet_01v8 .m.xota.xnr.msky130_fd_pr__nfet_01v8 .m.xota.xnc.msky130_fd_pr__nfet_01v8 .m.xota.xnl.msky130_fd_pr__nfet_01v8 .m.xota.xnp.msky130_fd_pr__nfet_01v8 .m.xota.xpp.msky130_fd_pr__pfet_01v8_lvt _r.xota.xrr.x0.rbody _r.xota.xrr.x0.rhead _r.xota.xrc.x0.rbody _r.xota.xrc.x0.rhead _r.xota.xrp.x0.rbody _r.xota.xrp.x0.rhead
+    let part = part + onoise{$member}[80]^2
+  end
+  let listed = listed + part
+  let share = 100*part/total
+  echo "ew_share_bias_pct = $&share"
+
+  * devices missing from the groups above
+  let share = 100*(1 - listed/total)
+  echo "ew_share_other_pct = $&share"
 
   * 1/f corner, where the density squared reaches twice the white level
   let level = 2 * white * white

@@ -9,10 +9,11 @@
 xmd   ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ---------------------------------------------------------------- current sinks
-* L = 8 um holds 5 uA within 3% with the loads 0.1 to 0.4 V off the diode
-xm1   ib1   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm2   ib2   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsf  ibsf  ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* L = 8 um holds each current within 3% with the loads 0.1 to 0.4 V off the
+* diode. OTA1 takes 7.5 uA for its input noise, OTA2 and the follower 5 uA.
+xm1   ib1   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=18   l=8 ad=5.22  as=5.22  pd=36.58 ps=36.58
+xm2   ib2   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12   l=8 ad=3.48  as=3.48  pd=24.58 ps=24.58
+xmsf  ibsf  ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12   l=8 ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * ---------------------------------------------------------------- vmid divider
 * 11 of 40 equal units below vmid give 0.275 vdda. Each unit is about 30 kOhm,
@@ -59,6 +60,11 @@ xr39  b9    b10   vssa sky130_fd_pr__res_high_po_0p35 l=31
 xr40  b10   vssa  vssa sky130_fd_pr__res_high_po_0p35 l=31
 
 * ---------------------------------------------------------------- vmid filter
-xcf   vmid  vssa  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 40 pF, because at G = 1 the post amplifier's parked C1 units and OTA2's
+* input capacitance carry vmid's noise to the output with a gain well above
+* 2. With 5 pF the divider's noise was a fifth of the folded noise power.
+* Two units keep the filter within the channel strip's height.
+xcf1  vmid  vssa  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcf2  vmid  vssa  sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .ends bias

@@ -8,7 +8,7 @@
 xmb  ib   ib   vdda vdda sky130_fd_pr__pfet_01v8     w=10   l=2   ad=2.9   as=2.9   pd=20.58   ps=20.58
 * tail, 32 x diode
 xmt  tail ib   vdda vdda sky130_fd_pr__pfet_01v8     w=320  l=2   ad=92.8  as=92.8  pd=640.58  ps=640.58
-* bias legs, 5, 2.5 and 2.5 uA
+* bias legs, 1, 0.5 and 0.5 times the bias current
 xmr1 vbn  ib   vdda vdda sky130_fd_pr__pfet_01v8     w=10   l=2   ad=2.9   as=2.9   pd=20.58   ps=20.58
 xmr2 vbc  ib   vdda vdda sky130_fd_pr__pfet_01v8     w=5    l=2   ad=1.45  as=1.45  pd=10.58   ps=10.58
 xmr3 vbl  ib   vdda vdda sky130_fd_pr__pfet_01v8     w=5    l=2   ad=1.45  as=1.45  pd=10.58   ps=10.58
@@ -16,38 +16,41 @@ xmr3 vbl  ib   vdda vdda sky130_fd_pr__pfet_01v8     w=5    l=2   ad=1.45  as=1.
 * ---------------------------------------------------------------- cascode and sink bias
 * sink reference, 1/19 of a folding sink with 19 x its resistor
 xnr  vbn  vbn  sr   vssa sky130_fd_pr__nfet_01v8     w=15.8 l=3   ad=4.582 as=4.582 pd=32.18   ps=32.18
-xrr  sr   vssa vssa sky130_fd_pr__res_high_po_1p41 l=302.3
+xrr  sr   vssa vssa sky130_fd_pr__res_high_po_1p41 l=253.9
 
-* 0.55 V drop holds the fold nodes 0.2 V above the sink resistors
+* xrc holds the fold nodes about 0.2 V above the sink resistors
 xnc  vbc  vbc  sc   vssa sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58   ps=16.58
-xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=203
+xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=174.5
 
 * second-stage load reference
 xnl  vbl  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=24   l=2.5 ad=6.96  as=6.96  pd=48.58   ps=48.58
 
-* 0.25 V drop sets the drain-source voltage of the top mirror
+* xrp sets the top mirror's drain-source voltage, 0.25 V at 5 uA and 0.37 V at 7.5 uA
 xnp  vbp  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=24   l=2.5 ad=6.96  as=6.96  pd=48.58   ps=48.58
 xrp  vdda sp   vssa sky130_fd_pr__res_high_po_0p35 l=86
 xpp  vbp  vbp  sp   vdda sky130_fd_pr__pfet_01v8_lvt w=24   l=1   ad=6.96  as=6.96  pd=48.58   ps=48.58
 
 * ---------------------------------------------------------------- input pair
-* Weak inversion for e_w. L stays at 1.5 um to hold the input near 2.7 pF.
-* The bulk is on vdda, because the body effect lifts the tail node and keeps
-* the tail saturated at 0.7 V input and 1.62 V supply.
+* Weak inversion for e_w. L stays at 1.5 um to hold the input near 2.7 pF,
+* which OTA2 also carries on its summing node, and to keep the gain with the
+* pair's 0.16 V at 0.3 V input and ff_hot. The bulk is on vdda, because the
+* body effect lifts the tail node and keeps the tail saturated at 0.7 V input
+* and 1.62 V supply.
 xm1  f1   inm  tail vdda sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290   as=290   pd=2000.58 ps=2000.58
 xm2  f2   inp  tail vdda sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290   as=290   pd=2000.58 ps=2000.58
 
 * ---------------------------------------------------------------- folding sinks
-* The 0.35 V resistor drop keeps the sink noise under a third of the pair's
-* and suppresses the sink 1/f noise. The fold nodes sit near 0.55 V, which
-* leaves the pair 0.25 V at 0.3 V input.
+* Every drop here scales with the bias current. At OTA1's 7.5 uA the
+* resistors drop 0.39 to 0.48 V, which keeps the sink noise near a fifth of
+* the pair's and suppresses the sink 1/f noise, and the fold nodes sit near
+* 0.65 V.
 xn1  f1   vbn  s1   vssa sky130_fd_pr__nfet_01v8     w=300  l=3   ad=87    as=87    pd=600.58  ps=600.58
 xn2  f2   vbn  s2   vssa sky130_fd_pr__nfet_01v8     w=300  l=3   ad=87    as=87    pd=600.58  ps=600.58
-xr1  s1   vssa vssa sky130_fd_pr__res_high_po_1p41 l=14.77
-xr2  s2   vssa vssa sky130_fd_pr__res_high_po_1p41 l=14.77
+xr1  s1   vssa vssa sky130_fd_pr__res_high_po_1p41 l=12.41
+xr2  s2   vssa vssa sky130_fd_pr__res_high_po_1p41 l=12.41
 
 * ---------------------------------------------------------------- cascodes
-* 19 uA each, L = 1 um for gain
+* 3.8 times the bias current each, L = 1 um for gain
 xn3  m1   vbc  f1   vssa sky130_fd_pr__nfet_01v8     w=60   l=1   ad=17.4  as=17.4  pd=120.58  ps=120.58
 xn4  o1   vbc  f2   vssa sky130_fd_pr__nfet_01v8     w=60   l=1   ad=17.4  as=17.4  pd=120.58  ps=120.58
 * wide for 0.1 V saturation voltage at ff_hot
@@ -55,10 +58,12 @@ xp3  m1   vbp  t1   vdda sky130_fd_pr__pfet_01v8_lvt w=160  l=1   ad=46.4  as=46
 xp4  o1   vbp  t2   vdda sky130_fd_pr__pfet_01v8_lvt w=160  l=1   ad=46.4  as=46.4  pd=320.58  ps=320.58
 
 * ---------------------------------------------------------------- top mirror
-* Small gate area keeps the mirror pole above the unity-gain frequency. A
-* larger area would lower the 1/f noise but cost phase margin.
-xp1  t1   m1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60   l=1.2 ad=17.4  as=17.4  pd=120.58  ps=120.58
-xp2  t2   m1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60   l=1.2 ad=17.4  as=17.4  pd=120.58  ps=120.58
+* Strong inversion halves the mirror's gm and so its share of the noise. The
+* gate area of 100 um2 cuts its 1/f noise and keeps the mirror pole above the
+* post amplifier's crossover. W/L = 25 holds the source-gate voltage near
+* 0.75 V at ss_cold, so the NMOS cascodes keep 0.13 V.
+xp1  t1   m1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50   l=2   ad=14.5  as=14.5  pd=100.58  ps=100.58
+xp2  t2   m1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50   l=2   ad=14.5  as=14.5  pd=100.58  ps=100.58
 
 * ---------------------------------------------------------------- second stage
 * L = 1 um keeps the source-gate voltage above the 0.3 V that the top
@@ -68,10 +73,10 @@ xp6  out  o1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=120  l=1   ad=34.8  as=34
 xn6  out  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=700  l=2.5 ad=203   as=203   pd=1400.58 ps=1400.58
 
 * ---------------------------------------------------------------- compensation
-* Rz of about 2 kOhm puts the zero near the second pole. Cc of 9.3 pF keeps
-* GBW at 17 MHz at ff_hot, so the integrating loop settles by V_i there; the
-* loops of the channel keep 58 degrees or more.
+* Rz of about 2 kOhm puts the zero near the second pole. Cc of 11.6 pF sets
+* the integrating loop's time constant near 3.7 us at ff_hot with OTA1's
+* 7.5 uA, short enough for the loop memory, and 3.2 us at ss_cold.
 xrz  o1   zc   vssa sky130_fd_pr__res_high_po_0p35 l=1.3
-xcc  zc   out  sky130_fd_pr__cap_mim_m3_1 w=68 l=68
+xcc  zc   out  sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 
 .ends ota_miller

@@ -25,7 +25,7 @@ device ota_pair      pfet_01v8_lvt        {w 25   l 1.5 nf 10}
 device ota_pair_dum  pfet_01v8_lvt        {w 25   l 1.5 nf 2}
 device ota_casp      pfet_01v8_lvt        {w 20   l 1   nf 4}
 device ota_casp_dum  pfet_01v8_lvt        {w 20   l 1   nf 2}
-device ota_mirror    pfet_01v8_lvt        {w 15   l 1.2 nf 2}
+device ota_mirror    pfet_01v8_lvt        {w 12.5 l 2   nf 2}
 device ota_p6        pfet_01v8_lvt        {w 20   l 1   nf 6}
 
 # ---------------------------------------------------------------- OTA, NMOS
@@ -41,11 +41,11 @@ device ota_n6        nfet_01v8            {w 25   l 2.5 nf 28}
 # ---------------------------------------------------------------- OTA, resistors
 # Magic extracts a snake shorter than nx times l (9.03, 2.99 and 3.77 um
 # here), so the segments are lengthened until the extracted length equals
-# the schematic's 302.3, 203 and 86 um.
-device ota_rr        res_high_po_1p41     {l 25.94   nx 12 snake 1 guard 0}
-device ota_rc        res_high_po_0p35     {l 20.6    nx 10 snake 1 guard 0}
+# the schematic's 253.9, 174.5 and 86 um.
+device ota_rr        res_high_po_1p41     {l 21.91   nx 12 snake 1 guard 0}
+device ota_rc        res_high_po_0p35     {l 17.75   nx 10 snake 1 guard 0}
 device ota_rp        res_high_po_0p35     {l 22.44   nx 4  snake 1 guard 0}
-device ota_rs        res_high_po_1p41     {l 14.77   nx 1  guard 0}
+device ota_rs        res_high_po_1p41     {l 12.41   nx 1  guard 0}
 device ota_rz        res_high_po_0p35     {l 1.3     nx 1  guard 0}
 
 # ---------------------------------------------------------------- T-switch gap delays

@@ -355,12 +355,12 @@ def mim_unit(core, name, side, bottom_cuts=True, tied=False):
 
 
 # ---------------------------------------------------------------- compensation capacitor
-# 3 x 3 units of 22.67 um. Each row shares one metal 3 bottom plate, joined
+# 3 x 3 units of 25.33 um. Each row shares one metal 3 bottom plate, joined
 # to the others by a vint link at the right. The lower two rows reach their
 # top plates from the gap between them, the top row from above, so a zc bar
 # runs beside vint metal 3 only where it must.
-CC_SIDE       = 22.67
-CC_PITCH      = 24.17   # top plates 1.5 um apart over shared metal 3
+CC_SIDE       = 25.33
+CC_PITCH      = 26.83   # top plates 1.5 um apart over shared metal 3
 CC_WIDE_GAP   = 3.30    # metal 3 rows apart where a zc bar runs
 CC_NARROW_GAP = 1.20    # capm.2b
 CC_LINK       = 1.00
@@ -878,7 +878,7 @@ def build(channel_height=CHANNEL_HEIGHT):
     x = place_row(core, upper, start, OTA_UPPER)
     close_row(core, upper, nwell=True)
 
-    x = capacitor_array(core, x + 4.0, channel_high + ROW_MARGIN)
+    x = capacitor_array(core, x + 5.0, channel_high + ROW_MARGIN)
 
     # the pocket sits low, so the x spine to the track is short
     pocket_rail = snap(channel_high + ROW_MARGIN + reach(core, X_POCKET, "vcmd") + 2.43 + 0.5)
