@@ -16,10 +16,13 @@
 
 * ---------------------------------------------------------------- record
 .param quiet=3 frames=32 tsample=50n
+* V_i and V_f strobes fall 12 and 49 us into the frame
+.param dt=37u
 .param t0=1u tframe=50u tedge=2n
 .param tnoise = {t0 + (quiet + 1)*tframe}
 .param tstop  = {t0 + (quiet + frames)*tframe + 49.5u}
 .csparam quiet={quiet} frames={frames} tsample={tsample} tstop={tstop}
+.csparam dt={dt}
 
 * ---------------------------------------------------------------- state of the analysis
 * The first pass runs .noise with the reset lines held low (integrating) and
@@ -137,7 +140,7 @@ let rms = sqrt(mean(deviation^2))
 * 10 kHz, and 100 Hz to 5 kHz holds 49% of their variance.
 let share = (5k - 100)/10k
 let band = rms*sqrt(share)
-let folded_white = 1e12*cf*noise3.vint_white*sqrt(2*share)/37u
+let folded_white = 1e12*cf*noise3.vint_white*sqrt(2*share)/dt
 echo "quiet_spread_pa = $&quiet_spread"
 echo "inoise_frame_pa = $&rms"
 echo "inoise_band_pa = $&band"
