@@ -74,7 +74,7 @@ ip9 0 b9 dc 0 ac 0
 
 * ---------------------------------------------------------------- bias sinks
 * OTA1 and OTA2 take the currents that the bias block gives them
-.param ibota1=7.5u ibota2=5u
+.param ibota1=7.75u ibota2=5u
 ib1 ib1 vssa {ibota1}
 ib2 ib2 vssa {ibota1}
 ib3 ib3 vssa {ibota1}

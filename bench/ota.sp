@@ -10,7 +10,7 @@ ota_miller characterisation
 
 * ---------------------------------------------------------------- supply and bias
 * OTA1's bias current, as the bias block gives it in the channel
-.param ib1=7.5u
+.param ib1=7.75u
 vdd   vdda 0 {vdd}
 vss   vssa 0 0
 iib   ib   0 {ib1}

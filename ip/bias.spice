@@ -5,15 +5,17 @@
 .subckt bias ibias ib1 ib2 ibsf vmid vdda vssa
 
 * ---------------------------------------------------------------- input diode
-* two output units wide, 10 uA
-xmd   ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* two output units wide, 10 uA. Units of 6 by 8 um run in strong inversion,
+* with a low gm and so little noise current into the OTAs' bias.
+xmd   ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12   l=8 ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * ---------------------------------------------------------------- current sinks
-* L = 8 um holds each current within 3% with the loads 0.1 to 0.4 V off the
-* diode. OTA1 takes 7.5 uA for its input noise, OTA2 and the follower 5 uA.
-xm1   ib1   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=18   l=8 ad=5.22  as=5.22  pd=36.58 ps=36.58
-xm2   ib2   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12   l=8 ad=3.48  as=3.48  pd=24.58 ps=24.58
-xmsf  ibsf  ibias vssa vssa sky130_fd_pr__nfet_01v8 w=12   l=8 ad=3.48  as=3.48  pd=24.58 ps=24.58
+* L = 8 um holds each current within 4% with the loads 0.45 V below to 0.1 V
+* above the diode. OTA1 takes 7.75 uA for its input noise, OTA2 and the
+* follower 5 uA.
+xm1   ib1   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=9.3  l=8 ad=2.697 as=2.697 pd=19.18 ps=19.18
+xm2   ib2   ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6    l=8 ad=1.74  as=1.74  pd=12.58 ps=12.58
+xmsf  ibsf  ibias vssa vssa sky130_fd_pr__nfet_01v8 w=6    l=8 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ---------------------------------------------------------------- vmid divider
 * 11 of 40 equal units below vmid give 0.275 vdda. Each unit is about 30 kOhm,

@@ -16,16 +16,16 @@ xmr3 vbl  ib   vdda vdda sky130_fd_pr__pfet_01v8     w=5    l=2   ad=1.45  as=1.
 * ---------------------------------------------------------------- cascode and sink bias
 * sink reference, 1/19 of a folding sink with 19 x its resistor
 xnr  vbn  vbn  sr   vssa sky130_fd_pr__nfet_01v8     w=15.8 l=3   ad=4.582 as=4.582 pd=32.18   ps=32.18
-xrr  sr   vssa vssa sky130_fd_pr__res_high_po_1p41 l=253.9
+xrr  sr   vssa vssa sky130_fd_pr__res_high_po_1p41 l=245.7
 
 * xrc holds the fold nodes about 0.2 V above the sink resistors
 xnc  vbc  vbc  sc   vssa sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58   ps=16.58
-xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=174.5
+xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=168.9
 
 * second-stage load reference
 xnl  vbl  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=24   l=2.5 ad=6.96  as=6.96  pd=48.58   ps=48.58
 
-* xrp sets the top mirror's drain-source voltage, 0.25 V at 5 uA and 0.37 V at 7.5 uA
+* xrp sets the top mirror's drain-source voltage, 0.25 V at 5 uA and 0.38 V at 7.75 uA
 xnp  vbp  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=24   l=2.5 ad=6.96  as=6.96  pd=48.58   ps=48.58
 xrp  vdda sp   vssa sky130_fd_pr__res_high_po_0p35 l=86
 xpp  vbp  vbp  sp   vdda sky130_fd_pr__pfet_01v8_lvt w=24   l=1   ad=6.96  as=6.96  pd=48.58   ps=48.58
@@ -40,14 +40,14 @@ xm1  f1   inm  tail vdda sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290   as=29
 xm2  f2   inp  tail vdda sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290   as=290   pd=2000.58 ps=2000.58
 
 * ---------------------------------------------------------------- folding sinks
-* Every drop here scales with the bias current. At OTA1's 7.5 uA the
+* Every drop here scales with the bias current. At OTA1's 7.75 uA the
 * resistors drop 0.39 to 0.48 V, which keeps the sink noise near a fifth of
 * the pair's and suppresses the sink 1/f noise, and the fold nodes sit near
 * 0.65 V.
 xn1  f1   vbn  s1   vssa sky130_fd_pr__nfet_01v8     w=300  l=3   ad=87    as=87    pd=600.58  ps=600.58
 xn2  f2   vbn  s2   vssa sky130_fd_pr__nfet_01v8     w=300  l=3   ad=87    as=87    pd=600.58  ps=600.58
-xr1  s1   vssa vssa sky130_fd_pr__res_high_po_1p41 l=12.41
-xr2  s2   vssa vssa sky130_fd_pr__res_high_po_1p41 l=12.41
+xr1  s1   vssa vssa sky130_fd_pr__res_high_po_1p41 l=12.01
+xr2  s2   vssa vssa sky130_fd_pr__res_high_po_1p41 l=12.01
 
 * ---------------------------------------------------------------- cascodes
 * 3.8 times the bias current each, L = 1 um for gain
@@ -73,10 +73,10 @@ xp6  out  o1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=120  l=1   ad=34.8  as=34
 xn6  out  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=700  l=2.5 ad=203   as=203   pd=1400.58 ps=1400.58
 
 * ---------------------------------------------------------------- compensation
-* Rz of about 2 kOhm puts the zero near the second pole. Cc of 11.6 pF sets
+* Rz of about 2 kOhm puts the zero near the second pole. Cc of 11.9 pF sets
 * the integrating loop's time constant near 3.7 us at ff_hot with OTA1's
-* 7.5 uA, short enough for the loop memory, and 3.2 us at ss_cold.
+* 7.75 uA, short enough for the loop memory, and 3.2 us at ss_cold.
 xrz  o1   zc   vssa sky130_fd_pr__res_high_po_0p35 l=1.3
-xcc  zc   out  sky130_fd_pr__cap_mim_m3_1 w=76 l=76
+xcc  zc   out  sky130_fd_pr__cap_mim_m3_1 w=77 l=77
 
 .ends ota_miller

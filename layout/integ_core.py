@@ -355,12 +355,12 @@ def mim_unit(core, name, side, bottom_cuts=True, tied=False):
 
 
 # ---------------------------------------------------------------- compensation capacitor
-# 3 x 3 units of 25.33 um. Each row shares one metal 3 bottom plate, joined
+# 3 x 3 units of 25.67 um. Each row shares one metal 3 bottom plate, joined
 # to the others by a vint link at the right. The lower two rows reach their
 # top plates from the gap between them, the top row from above, so a zc bar
 # runs beside vint metal 3 only where it must.
-CC_SIDE       = 25.33
-CC_PITCH      = 26.83   # top plates 1.5 um apart over shared metal 3
+CC_SIDE       = 25.67
+CC_PITCH      = 27.17   # top plates 1.5 um apart over shared metal 3
 CC_WIDE_GAP   = 3.30    # metal 3 rows apart where a zc bar runs
 CC_NARROW_GAP = 1.20    # capm.2b
 CC_LINK       = 1.00

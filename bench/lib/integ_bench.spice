@@ -9,9 +9,9 @@ vssa   vssa    0 0
 vcmds  vcmdsrc 0 {vcmd}
 rcmd   vcmdsrc vcmd 100
 * OTA1's bias sink and the post amplifier's reference come from the bench,
-* so the core can be simulated alone. The sink carries the 7.5 uA that the bias
+* so the core can be simulated alone. The sink carries the 7.75 uA that the bias
 * block gives OTA1 in the channel.
-iib1   ib1     vssa 7.5u
+iib1   ib1     vssa 7.75u
 vmid   vmid    0 {0.275*vdd}
 
 * ---------------------------------------------------------------- next stage
