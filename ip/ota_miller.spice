@@ -18,32 +18,33 @@ xmr3 vbl  ib   vdda vdda sky130_fd_pr__pfet_01v8     w=5    l=2   ad=1.45  as=1.
 xnr  vbn  vbn  sr   vssa sky130_fd_pr__nfet_01v8     w=15.8 l=3   ad=4.582 as=4.582 pd=32.18   ps=32.18
 xrr  sr   vssa vssa sky130_fd_pr__res_high_po_1p41 l=245.7
 
-* xrc holds the fold nodes about 0.2 V above the sink resistors
+* xrc holds the fold nodes 0.15 to 0.2 V above the sink resistors, low
+* enough that the pair keeps 0.15 V at 0.3 V input with fast devices, 1.62 V
+* and 70 C.
 xnc  vbc  vbc  sc   vssa sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58   ps=16.58
-xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=168.9
+xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=135
 
 * second-stage load reference
 xnl  vbl  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=24   l=2.5 ad=6.96  as=6.96  pd=48.58   ps=48.58
 
-* xrp sets the top mirror's drain-source voltage, 0.25 V at 5 uA and 0.38 V at 7.75 uA
+* xrp sets the top mirror's drain-source voltage, 0.25 V at 5 uA and 0.38 V
+* at 7.75 uA
 xnp  vbp  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=24   l=2.5 ad=6.96  as=6.96  pd=48.58   ps=48.58
 xrp  vdda sp   vssa sky130_fd_pr__res_high_po_0p35 l=86
 xpp  vbp  vbp  sp   vdda sky130_fd_pr__pfet_01v8_lvt w=24   l=1   ad=6.96  as=6.96  pd=48.58   ps=48.58
 
 * ---------------------------------------------------------------- input pair
 * Weak inversion for e_w. L stays at 1.5 um to hold the input near 2.7 pF,
-* which OTA2 also carries on its summing node, and to keep the gain with the
-* pair's 0.16 V at 0.3 V input and ff_hot. The bulk is on vdda, because the
-* body effect lifts the tail node and keeps the tail saturated at 0.7 V input
-* and 1.62 V supply.
+* which OTA2 also carries on its summing node. The bulk is on vdda, because
+* the body effect lifts the tail node and keeps the tail saturated at 0.7 V
+* input and 1.62 V supply.
 xm1  f1   inm  tail vdda sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290   as=290   pd=2000.58 ps=2000.58
 xm2  f2   inp  tail vdda sky130_fd_pr__pfet_01v8_lvt w=1000 l=1.5 ad=290   as=290   pd=2000.58 ps=2000.58
 
 * ---------------------------------------------------------------- folding sinks
 * Every drop here scales with the bias current. At OTA1's 7.75 uA the
 * resistors drop 0.39 to 0.48 V, which keeps the sink noise near a fifth of
-* the pair's and suppresses the sink 1/f noise, and the fold nodes sit near
-* 0.65 V.
+* the pair's and suppresses the sink 1/f noise.
 xn1  f1   vbn  s1   vssa sky130_fd_pr__nfet_01v8     w=300  l=3   ad=87    as=87    pd=600.58  ps=600.58
 xn2  f2   vbn  s2   vssa sky130_fd_pr__nfet_01v8     w=300  l=3   ad=87    as=87    pd=600.58  ps=600.58
 xr1  s1   vssa vssa sky130_fd_pr__res_high_po_1p41 l=12.01
