@@ -18,11 +18,11 @@ xmr3 vbl  ib   vdda vdda sky130_fd_pr__pfet_01v8     w=5    l=2   ad=1.45  as=1.
 xnr  vbn  vbn  sr   vssa sky130_fd_pr__nfet_01v8     w=15.8 l=3   ad=4.582 as=4.582 pd=32.18   ps=32.18
 xrr  sr   vssa vssa sky130_fd_pr__res_high_po_1p41 l=245.7
 
-* xrc holds the fold nodes 0.15 to 0.2 V above the sink resistors, low
-* enough that the pair keeps 0.15 V at 0.3 V input with fast devices, 1.62 V
-* and 70 C.
+* xrc holds the fold nodes 0.13 to 0.2 V above the sink resistors. Lower
+* would give the pair more than its 0.13 V at 0.3 V input with fast devices,
+* 1.62 V and 70 C, but would leave OTA2's sinks at 5 uA under 0.13 V.
 xnc  vbc  vbc  sc   vssa sky130_fd_pr__nfet_01v8     w=8    l=1   ad=2.32  as=2.32  pd=16.58   ps=16.58
-xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=135
+xrc  sc   vssa vssa sky130_fd_pr__res_high_po_0p35 l=150
 
 * second-stage load reference
 xnl  vbl  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=24   l=2.5 ad=6.96  as=6.96  pd=48.58   ps=48.58

@@ -41,9 +41,9 @@ device ota_n6        nfet_01v8            {w 25   l 2.5 nf 28}
 # ---------------------------------------------------------------- OTA, resistors
 # Magic extracts a snake shorter than nx times l (9.03, 2.99 and 3.77 um
 # here), so the segments are lengthened until the extracted length equals
-# the schematic's 245.7, 135 and 86 um.
+# the schematic's 245.7, 150 and 86 um.
 device ota_rr        res_high_po_1p41     {l 21.23   nx 12 snake 1 guard 0}
-device ota_rc        res_high_po_0p35     {l 13.8    nx 10 snake 1 guard 0}
+device ota_rc        res_high_po_0p35     {l 15.3    nx 10 snake 1 guard 0}
 device ota_rp        res_high_po_0p35     {l 22.44   nx 4  snake 1 guard 0}
 device ota_rs        res_high_po_1p41     {l 12.01   nx 1  guard 0}
 device ota_rz        res_high_po_0p35     {l 1.3     nx 1  guard 0}
