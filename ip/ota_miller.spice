@@ -74,10 +74,12 @@ xp6  out  o1   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=120  l=1   ad=34.8  as=34
 xn6  out  vbl  vssa vssa sky130_fd_pr__nfet_01v8     w=700  l=2.5 ad=203   as=203   pd=1400.58 ps=1400.58
 
 * ---------------------------------------------------------------- compensation
-* Rz of about 2 kOhm puts the zero near the second pole. Cc of 11.9 pF sets
-* the integrating loop's time constant near 3.7 us at ff_hot with OTA1's
-* 7.75 uA, short enough for the loop memory, and 3.2 us at ss_cold.
+* Rz of about 2 kOhm puts the zero near the second pole. Cc of 10.95 pF
+* sets the integrating loop's time constant, which the loop memory wants
+* short and the folded noise long. At 11.9 pF the chain's first reading of a
+* step sat 1.15% under the third at ff_hot, and at 10.1 pF the sampled noise
+* reached 2.59 pA there.
 xrz  o1   zc   vssa sky130_fd_pr__res_high_po_0p35 l=1.3
-xcc  zc   out  sky130_fd_pr__cap_mim_m3_1 w=77 l=77
+xcc  zc   out  sky130_fd_pr__cap_mim_m3_1 w=74 l=74
 
 .ends ota_miller

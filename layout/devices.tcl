@@ -59,7 +59,6 @@ device sw_p6         pfet_01v8            {w 6    l 0.15 nf 1}
 device sw_p8         pfet_01v8            {w 8    l 0.15 nf 1}
 device sw_n05        nfet_01v8            {w 0.5  l 0.15 nf 1}
 device sw_n1         nfet_01v8            {w 1    l 0.15 nf 1}
-device sw_n1p5       nfet_01v8            {w 1.5  l 0.15 nf 1}
 device sw_n2         nfet_01v8            {w 2    l 0.15 nf 1}
 device sw_n3         nfet_01v8            {w 3    l 0.15 nf 1}
 device sw_n4         nfet_01v8            {w 4    l 0.15 nf 1}

@@ -359,8 +359,8 @@ def mim_unit(core, name, side, bottom_cuts=True, tied=False):
 # to the others by a vint link at the right. The lower two rows reach their
 # top plates from the gap between them, the top row from above, so a zc bar
 # runs beside vint metal 3 only where it must.
-CC_SIDE       = 25.67
-CC_PITCH      = 27.17   # top plates 1.5 um apart over shared metal 3
+CC_SIDE       = 24.67
+CC_PITCH      = 26.17   # top plates 1.5 um apart over shared metal 3
 CC_WIDE_GAP   = 3.30    # metal 3 rows apart where a zc bar runs
 CC_NARROW_GAP = 1.20    # capm.2b
 CC_LINK       = 1.00
@@ -732,8 +732,8 @@ SWITCH_LOWER = [
 # and the S2 gate drops.
 X_POCKET = [
     "tie",
-    ("sw_n3",    "sin",  "in", "x"),
-    ("sw_n1p5",  "sinb", "x",  "x"),
+    ("sw_n6",    "sin",  "in", "x"),
+    ("sw_n3",    "sinb", "x",  "x"),
     "tie",
     ("s2_dummy", "s2b",  "x",  "x"),
     ("sw_n4",    "s2",   "x",  "m"),
