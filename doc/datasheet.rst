@@ -17,10 +17,12 @@ of samp_i and samp_f, and each frame gives
 
 .. code-block:: text
 
-   I = C_F (V_f - V_i) / (G dt),   dt = 39 us
+   I = C_F (V_f - V_i) / (G dt),   dt = 37 us
 
 A positive current flows into the pad. Full scale is +/-300 pA at
-C_F = 100 fF and G = 1. A 100 fF test capacitor on X injects
+C_F = 100 fF and G = 1, and each of the six modes has its own (section 5.2).
+The post amplifier, low-pass, follower and bias form one cell, the readout,
+beside the drawn integrator core. A 100 fF test capacitor on X injects
 C_test dV/dt when a tester ramps its far plate (tramp) during test mode.
 A real-number SystemVerilog model of the channel, fitted from block
 simulations at each corner, serves records too long for transistors
@@ -170,14 +172,17 @@ outputs on the rising edge.
      - 8.0
    * - samp_i
      - V_i strobe
-     - 9.0
-     - 10.0
+     - 11.0
+     - 12.0
    * - samp_f
      - V_f strobe
      - 48.0
      - 49.0
 
-cf_sel, gain and test are latched at each frame start.
+cf_sel, gain and test are latched at each frame start. V_i is taken 9.5 us
+after Sin closes, so the integrating loop has settled toward its lag and
+the first reading after a step carries under 1% of the frame before it. The
+CDS interval dt is 37 us.
 
 4.2  T-switch sequence
 ----------------------

@@ -5,7 +5,9 @@ bilclamp design notes
 Each entry is a failure met while the channel was built, with its cause and
 the fix now in the design. Sections 1 to 3 come from the first cut, sections
 4 and 5 from closing the corners and drawing the integrator core, and
-section 6 from the real-number model, the sequencer's bench and its flow. Figures are
+section 6 from the real-number model, the sequencer's bench and its flow,
+and section 7 from the noise and loop memory of a reading, the modes and
+the readout cell. Figures are
 from the schematic unless an entry says that they come from the extracted
 core.
 
@@ -363,3 +365,103 @@ core.
   -40 C view also gives the smaller hold slack of the fast views at 1.95 V
   (0.110 against 0.124 ns). The flow therefore times ss_n40C_1v60 as slow
   and ff_n40C_1v95 as fast.
+
+7  Noise of a reading, loop memory, modes and readout
+=====================================================
+
+7.1  Sampled noise at a fixed C_F and dt
+  The noise bench converted the noise at vint with 100 fF and 39 us at every
+  corner. At ss_cold C_F is 114.5 fF, so the bench printed 2.30 pA where a
+  reading carries about 2.56 pA. The bench now measures one C_F unit at the
+  corner, reads the noise at out as a reading is taken, with the mode's C_F,
+  G and dt of 37 us, and splits the folded part into OTA white, Sin and 1/f
+  parts. On that bench the circuit of commit a7e26c7 read 2.98 pA at ff_hot
+  and vcmd 0.7 V (extracted core).
+
+7.2  vmid noise at G = 1
+  At G = 1 the nine parked C1 units and OTA2's input capacitance carry
+  vmid's noise to the output with a gain well above 2. With the 5 pF filter
+  the divider was 24% of the folded power at ff_hot (1.35 pA). The filter is
+  40 pF now, and the divider is 6% (0.57 pA). A 1 MOhm resistor in series
+  with vmid was tried instead and raised the row figure by 0.44 pA.
+
+7.3  OTA1 current and its loads
+  The lvt pair has a gm/Id of only 15 to 17 even at its low density, so its
+  noise is bought with current. OTA1 now runs at 7.75 uA from its own bias
+  sink, with the top mirror at 50/2 um in strong inversion and the bias
+  mirrors at 6/8 um. Every drop inside the OTA is a current times a
+  resistance, so the sink, reference and cascode-bias resistors were scaled
+  with the current. Left at their old values at 7.5 uA they gave A0 of
+  80.9 dB at ff_hot and 0.3 V input. The cascode-bias resistor at 169 um
+  gave 69 dB at the fast crossing, and at 135 um OTA2's sinks, which share
+  the drawing at 5 uA, dropped under 0.1 V and the post-amplifier margin
+  fell to 47 degrees, so 150 um was kept. A pair of 1500/1.5 um lowered
+  OTA1's 1/f noise but its input capacitance on OTA2's summing node raised
+  the post-amplifier and vmid noise from 1.26 to 1.68 pA, and 1500/1.0 um
+  left 84 dB of A0. A mirror of 75/3 um put its pole too low for OTA2
+  (50 degrees at ff_hot), and bias units of 4/8 um left ib2 7% low at
+  ss_cold.
+
+7.4  Loop memory with V_i at 12 us
+  With V_i at 12 us the chain's first reading of the +200 pA step lay 1.10%
+  (tt) and 1.45% (ff_hot) under its third reading (commit 982c9d1,
+  extracted core). Each means was run on the chain at ff_hot, the worst
+  corner, with the sampled noise from the noise bench.
+
+  - OTA1 at 7.5 uA with Cc of 10.4 pF: -1.22% (schematic). At 11.9 pF,
+    which held the sampled noise at 2.47 pA, -1.15%.
+  - OTA1's bias raised by 7.5 uA from Sin closing to 7.9 us, by a bench
+    current source: -4.9%, with -326 pA of zero-input current. OTA1's offset
+    follows its bias, and the clamp carries the 47 pF pad with it, so each
+    bias step moves tens of fC through the slow loop. Not kept.
+  - C_F held at 1 pF until 5 us, by the sequencer: -2.11% (-1.46% at tt).
+    The carried charge settles quickly on 1 pF, but parking the nine units
+    hands it to 100 fF through the slow loop, so it still reaches V_i. Not
+    kept.
+  - Cc of 10.1 pF: -0.63%, but 2.59 pA of sampled noise. Not kept.
+  - Cc of 10.95 pF with Sin at 6 um: -0.84% at ff_hot, -0.55% at tt and
+    -0.43% at ss_cold, with 2.48 pA of sampled noise at worst (commit
+    75b45ac, extracted core). Kept.
+
+  Only a shorter loop time constant removes the memory, and its cost is the
+  folded OTA noise, which grows as one over its square root. Doubling Sin's
+  width halves its resistance and took its folded part from 0.71 to 0.53 pA
+  at ff_hot and from 1.20 to 0.83 pA at ss_cold, both at vcmd 0.7 V, which
+  pays for the faster loop. The wider Sin raised the pedestal at vint from
+  1.7 to 5.3 mV at ff_hot, inside the 12 mV of the range budget.
+
+7.5  Bench ADC sampler
+  Note 3.4 put the sampler's slope error on the charge of its switch. A
+  bottom-plate sampler with the same standard-threshold gate still read
+  slopes up to 1.6% off at ss_cold near 0.85 V, where both halves of the
+  gate are nearly off at 1.62 V and 0 C and the capacitor does not follow
+  within the strobe. Bottom-plate sampling also left the top switch's
+  charge on the capacitor, 0.3 to 0.4% of a slope at 1.2 to 1.4 V, because
+  the floating plate has its own parasitic. The top switch is now a minimum
+  low-threshold gate with slow gate edges, and the sampler reads known ramps
+  within 0.081% at every corner (adc_sampler bench).
+
+7.6  Benches on the new sampler
+  The post deck's .meas lines read v(hold,holdb), a vector that was never
+  saved, so its gains failed. The held voltage is now taken in the control
+  section as v(hold) - v(holdb), 0.2 us after each strobe. The model's fit
+  deck held OTA1's bias node at vdd - 0.8 V with a source, while OTA1's own
+  diode sits near vdd - 1.19 V at tt. It now loads the sink with a diode of
+  OTA1's drawing.
+
+7.7  The full-scale deck read a reversal
+  The full-scale deck stepped from plus to minus full scale, so its -6.25%
+  at G = 10 was a reading of a reversal. The mode bench reads each sign from
+  a frame at the standing current and prints the reversal on its own. Its
+  first run was voided because t0 was missing from .csparam, and a
+  conditional max in a let line wrote a file named high, because > in a let
+  line is a redirection. The extremes are taken with vecmax and vecmin. A
+  200 ns time step moved a G = 10 step by 0.15%, so the bench keeps 100 ns.
+
+7.8  Noise bench and layout
+  Saving only i(vcrefb) for the C_F ramp voided the later .noise runs of
+  the deck, so the short transient saves every node. On the drawn core the
+  larger Cc and the longer mirror pushed the C_F array so that a pbank drop
+  met the second stage's vint drop. A 1 um wider gap before the array
+  cleared it.
+

@@ -10,7 +10,8 @@ part in it and were given only the specification and the architecture.
 Findings R1 to R14 come from that review and its reading of the revised
 architecture, S1 and S2 from a later reading of both documents, and R15 to
 R19 from a reading of the amendments made after the first whole-channel
-runs. The table keeps each finding with its failing case, the fix that the
+runs, and R20 to R24 from a review of the margins of a reading, the modes
+and the readout cell, made before that work began. The table keeps each finding with its failing case, the fix that the
 design carries and the test or run that covers it, by the run named below
 the table.
 
@@ -209,6 +210,69 @@ the table.
        tt with the sequencer as transistors and records its result.
      - ``make chain-gates``, bench-time table
      - co-simulated and transistor sequencers agree within 0.02% of the step (bench run times, section 2)
+   * - R20
+     - At ff_hot the chain read a +200 pA step 2.68% low, and 1.39% of that
+       is the follower's gain and the parasitic across C_F, which no loop
+       change moves. Reaching 1.5% through the loop alone would need tau_L
+       near 2.1 us and fail the sampled noise.
+     - serious
+     - The chain prints memory_pct, the first valid reading of the step
+       against the third, apart from gain_err_pct, and a project row holds
+       memory_pct within 1%. V_i moved to 12 us, and Cc of 10.95 pF with Sin
+       at 6 um shortens the loop while the sampled noise stays met (design
+       notes, section 7.4).
+     - chain bench, chain_memory row at every corner
+     - @R20@
+   * - R21
+     - Sin's resistance and OTA1's 1/f noise carry a quarter of the folded
+       power and do not scale with e_w, so the budget overstated what a
+       quieter OTA1 buys.
+     - serious
+     - The noise bench prints the folded part's white, Sin and 1/f parts.
+       OTA1 runs at 7.75 uA with quieter loads, Sin is twice as wide, and
+       the vmid filter is 40 pF.
+     - noise bench parts, noise_sampled row
+     - @R21@
+   * - R22
+     - The sampled figure used 100 fF and 39 us at every corner, so at
+       ss_cold it printed 2.30 pA where a reading carries 2.56 pA.
+     - serious
+     - C_F is measured on a unit at the corner, and the mode's C_F, G and
+       dt convert the noise read at out.
+     - noise bench, noise_sampled row at every corner and both vcmd
+     - @R22@
+   * - R23
+     - The full-scale deck stepped from plus to minus full scale, so its
+       -6.25% at G = 10 was a reading of a reversal.
+     - serious
+     - The mode bench reads each sign from a frame at the standing current
+       and prints the reversal apart.
+     - mode step rows of G = 5 and 10 at 100 fF and G = 1 at 1 pF, every
+       corner and both vcmd
+     - @R23@
+   * - R24
+     - A wider OTA1 in the shared drawing would have added its current to
+       OTA2 too, and the block benches fed OTA1 a fixed 5 uA.
+     - serious
+     - OTA1 takes its own 7.75 uA sink from the bias block while OTA2 and
+       the follower keep 5 uA. Every bench that feeds OTA1 from a source
+       gives it 7.75 uA. The model's fit decks use the readout cell, and the
+       loops bench, which breaks the post amplifier's loop inside it, stays
+       on the schematic.
+     - power row, block benches, the model bench's cell list
+     - @R24@
+   * - R20 to R24, minor
+     - A bottom-plate bench sampler must be read across its capacitor after
+       both switches open, or a 0.1% check cannot see the top switch's
+       charge. Decks that instantiate postamp, lpf, sfbuf or bias directly
+       would miss the readout's layout.
+     - minor
+     - The benches read v(hold) - v(holdb) 0.2 us after each strobe. The
+       model's fit decks and the readout bench instantiate the readout cell.
+       The bias_lpf and post decks keep the sub-blocks and say so.
+     - adc_sampler bench, readout bench
+     - known ramps read within 0.081% at every corner (adc_sampler bench,
+       schematic)
 
 The results are those of the whole sign-off run of 2026-12-21 (``.ci/run``
 in a clean clone of commit 77dd5fc), on the extracted integrator core with

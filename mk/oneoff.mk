@@ -10,10 +10,11 @@ ONEOFF_FIGURES := python3 scripts/run_figures.py
 CROSSINGS        := fast_hot_low_supply slow_cold_high_supply
 CROSSING_BENCHES := ota post offset reset testcap leakage loops noise linearity power chain
 
+NOISE_FIGURES     := cf_ff,irn_pa,irn_folded_pa,irn_sampled_pa
 FULLSCALE_FIGURES := fullscale_pa,cf_ff,reference_pa,itotal_pos_pa,itotal_neg_pa,step_pos_pct,step_neg_pct,reversal_pct,settled_neg_pct,memory_neg_pct,vmid_v,vpost_pos_mv,vpost_neg_mv,vint_min_v,vint_max_v,vlpf_min_v,vlpf_max_v,out_min_v,out_max_v
 BATH_FIGURES      := err_pct,ioffset_pa,pedestal_mv,frames_to_valid
 
-.PHONY: fullscale bath-vssa transient-noise crossings
+.PHONY: fullscale bath-vssa transient-noise noise-modes crossings
 
 # Each target keeps the output of signoff in NAME.log and the figures of every
 # run in NAME.txt. A run that ngspice voids still leaves both files, and the
@@ -60,9 +61,18 @@ bath-vssa: sequencer layout
 transient-noise: sequencer layout
 	@mkdir -p $(ONEOFF_DIR)
 	@status=0; \
-	$(ONEOFF_SIM) $(ONEOFF_CONFIG) noise noise_transient --corner tt \
+	$(ONEOFF_SIM) $(ONEOFF_CONFIG) noise noise_transient --corner tt,ff_hot \
 	  --at vcmd=0.3,0.7 --out $(ONEOFF_DIR)/transient_noise > $(ONEOFF_DIR)/transient_noise.log 2>&1 || status=1; \
 	$(call oneoff_record,transient_noise,)
+
+# ---------------------------------------------------------------- noise of every mode
+noise-modes: sequencer layout
+	@mkdir -p $(ONEOFF_DIR)
+	@status=0; \
+	$(ONEOFF_SIM) $(ONEOFF_CONFIG) noise_modes --corner tt,ss_cold,ff_hot \
+	  --at cfsel=0,1 --at gain=1,5,10 --at vcmd=0.3,0.7 \
+	  --out $(ONEOFF_DIR)/noise_modes > $(ONEOFF_DIR)/noise_modes.log 2>&1 || status=1; \
+	$(call oneoff_record,noise_modes,NOISE_FIGURES)
 
 # ---------------------------------------------------------------- crossings of the ranges
 # The clamp offset keeps its 40-run mismatch set, which costs a few minutes.

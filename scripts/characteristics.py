@@ -18,17 +18,19 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # what each bench simulates, as the netlists that signoff configures
 SOURCE = {
-    "noise":     "extracted core, other blocks schematic",
-    "linearity": "extracted core, other blocks schematic",
+    "noise":     "extracted core, readout schematic",
+    "linearity": "extracted core, readout schematic",
     "offset":    "extracted core",
     "reset":     "extracted core",
     "testcap":   "extracted core",
     "leakage":   "extracted core",
-    "power":     "extracted core, other blocks schematic, sequencer as kit-cell transistors",
+    "power":     "extracted core, readout schematic, sequencer as kit-cell transistors",
     "loops":     "schematic",
-    "chain":     "extracted core, other blocks schematic, RTL co-simulated",
-    "restore":   "extracted core, other blocks schematic, RTL co-simulated",
-    "model":     "model against extracted core, other blocks schematic",
+    "modes":     "extracted core, readout schematic",
+    "readout":   "readout schematic",
+    "chain":     "extracted core, readout schematic, RTL co-simulated",
+    "restore":   "extracted core, readout schematic, RTL co-simulated",
+    "model":     "model against extracted core, readout schematic",
     "logic":     "RTL and model in Icarus",
     "flow":      "routed gates",
 }

@@ -9,7 +9,7 @@ integrator that is reset every 50 us frame, with correlated double sampling
 drives the 2 pF ADC sampling capacitor. A SystemVerilog sequencer derives
 every switch phase and both CDS strobes from a 1 MHz clock. Each frame gives
 
-    I = C_F (V_f - V_i) / (G dt),   dt = 39 us
+    I = C_F (V_f - V_i) / (G dt),   dt = 37 us
 
 with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
 
@@ -105,10 +105,12 @@ While designing, one bench at one corner runs with
 `signoff sim signoff/bilclamp.toml BENCH --corner tt`. Longer runs are make
 targets whose results are recorded in `doc/one_off_runs.rst` and
 `doc/bench_times.rst`: `make chain-gates` (the chain with the sequencer as
-transistors), `make fullscale`, `make bath-vssa`, `make transient-noise`,
-`make crossings`, and on the model `make events` and `make linearity-full`
-(which first fit the model at the three corners with `make model-fits`
-unless `build/model` holds those fits).
+transistors), `make fullscale` (the mode bench on the three modes that no
+row holds), `make noise-modes` (the noise bench at all six modes),
+`make bath-vssa`, `make transient-noise`, `make crossings`, and on the model
+`make events` and `make linearity-full` (which first fit the model at the
+three corners with `make model-fits` unless `build/model` holds those
+fits).
 `make logic` runs the sequencer's Icarus benches and `make flow` the
 OpenROAD flow into `build/`.
 
@@ -116,7 +118,7 @@ OpenROAD flow into `build/`.
 
 | Folder | Holds |
 |---|---|
-| ip/ | one SPICE subcircuit a file; `channel.spice` is the top, `bilclamp_channel` |
+| ip/ | one SPICE subcircuit a file; `channel.spice` is the top, `bilclamp_channel`, with the cells `integ_core` and `readout` |
 | rtl/ | the sequencer |
 | model/ | the real-number model of the channel and its Icarus testbenches |
 | flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
@@ -125,6 +127,6 @@ OpenROAD flow into `build/`.
 | layout/ | the klayout.db script of the integrator core, its device cells and its picture |
 | scripts/, mk/ | sequencer synthesis and its SPICE writer, the model's records, the datasheet's plots and table, make fragments, the one-off figure lister |
 | oneoff/ | the configuration of the runs outside CI, with the crossing corners |
-| signoff/ | the configurations of the channel and the drawn core, the locked limits and the pending list |
+| signoff/ | the configurations of the channel, the drawn core and the readout, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design notes, bench times; `doc/plots/` is written by `make plots` (scripts/plots.py, which needs matplotlib) from the last sign-off run, by scripts/model_plots.py from the model's records and by `make flow-plot`, and `doc/characteristics.rst` by scripts/characteristics.py from a run's values |
