@@ -14,7 +14,7 @@ NOISE_FIGURES     := cf_ff,irn_pa,irn_folded_pa,irn_sampled_pa
 FULLSCALE_FIGURES := fullscale_pa,cf_ff,reference_pa,itotal_pos_pa,itotal_neg_pa,step_pos_pct,step_neg_pct,reversal_pct,settled_neg_pct,memory_neg_pct,vmid_v,vpost_pos_mv,vpost_neg_mv,vint_min_v,vint_max_v,vlpf_min_v,vlpf_max_v,out_min_v,out_max_v
 BATH_FIGURES      := err_pct,ioffset_pa,pedestal_mv,frames_to_valid
 
-.PHONY: fullscale bath-vssa transient-noise noise-modes crossings
+.PHONY: fullscale bath-vssa transient-noise noise-modes noise-budget crossings
 
 # Each target keeps the output of signoff in NAME.log and the figures of every
 # run in NAME.txt. A run that ngspice voids still leaves both files, and the
@@ -73,6 +73,18 @@ noise-modes: sequencer layout
 	  --at cfsel=0,1 --at gain=1,5,10 --at vcmd=0.3,0.7 \
 	  --out $(ONEOFF_DIR)/noise_modes > $(ONEOFF_DIR)/noise_modes.log 2>&1 || status=1; \
 	$(call oneoff_record,noise_modes,NOISE_FIGURES)
+
+# ---------------------------------------------------------------- noise budget by device group
+# The schematic keeps each device's instance path, which the grouping needs,
+# and the worst corner of the noise_sampled row is ff_hot at vcmd 0.7 V.
+NOISE_BUDGET_RUN := $(ONEOFF_DIR)/noise_budget/spec/noise/ff_hot_vcmd_0.7
+
+noise-budget: sequencer layout
+	@mkdir -p $(ONEOFF_DIR)
+	$(ONEOFF_SIM) signoff/bilclamp.toml noise --corner ff_hot --at vcmd=0.7 --schematic \
+	  --out $(ONEOFF_DIR)/noise_budget > $(ONEOFF_DIR)/noise_budget.log 2>&1
+	PYTHONPATH=. python3 scripts/noise_budget.py $(NOISE_BUDGET_RUN) \
+	  --run "make noise-budget on commit $$(git rev-parse --short HEAD), schematic, ff_hot, vcmd 0.7 V"
 
 # ---------------------------------------------------------------- crossings of the ranges
 # The clamp offset keeps its 40-run mismatch set, which costs a few minutes.
