@@ -31,13 +31,15 @@ simulations at each corner, serves records too long for transistors
 2  Blocks
 =========
 
-Each block is one SPICE subcircuit in ``ip/``. The table lists the main
-figures of each block, from the schematic, as ranges over the three
-corners. Those of ota_miller, postamp and sfbuf come from ``signoff sim
-signoff/bilclamp.toml ota`` and ``post`` at each corner. The T-switch's
-figures come from the reset and chain benches on the extracted core. Those
-of lpf and bias come from single plain ngspice runs at each corner made
-while the blocks were designed, whose decks are not kept in the project.
+Each block is one SPICE subcircuit in ``ip/``. The channel top holds two
+cells, the drawn integrator core (integ_core) and the readout (post
+amplifier, low-pass, follower and bias), with the sequencer beside them.
+The table lists the main figures of each block, from the schematic, as
+ranges over the three corners. Those of ota_miller, postamp and sfbuf come
+from ``signoff sim signoff/bilclamp.toml ota`` and ``post``, those of lpf
+and bias from ``bias_lpf``, all at each corner on commit 0826651. The
+T-switch's figures come from the reset and chain benches of the sign-off
+run named in section 5, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -48,42 +50,49 @@ while the blocks were designed, whose decks are not kept in the project.
      - Figures (tt, ss_cold, ff_hot)
    * - ota_miller
      - PMOS lvt input pair folded into degenerated NMOS sinks, cascoded PMOS
-       mirror, PMOS common-source second stage, Miller Cc of 9.3 pF with a
-       2 kOhm nulling resistor, about 287 uA
-     - A0 89 to 107 dB over 0.13 to 0.9 V out, GBW 17.4 to 32 MHz,
-       follower margin with 5.5 pF 43 to 56 degrees, e_w 5.1 to 6.4 nV/rtHz,
-       1/f corner 8.5 to 11.5 kHz, systematic offset under 0.02 mV,
-       input capacitance 2.3 to 2.9 pF
+       mirror in strong inversion, PMOS common-source second stage, Miller
+       Cc of 10.95 pF with a 2 kOhm nulling resistor. One drawing serves
+       OTA1 at 7.75 uA of bias (about 435 uA) and OTA2 at 5 uA.
+     - OTA1: A0 86.5 to 110 dB over 0.13 to 0.9 V out, GBW 28 to 50 MHz,
+       e_w 4.2 to 5.3 nV/rtHz (input pair 68 to 73% of it), 1/f corner
+       9.3 to 12 kHz, systematic offset under 0.015 mV, input capacitance
+       2.6 to 3.0 pF, margin alone as a follower with 5.5 pF 19 to 40
+       degrees
    * - tswitch
      - S1 transmission gate 8/0.15, S2 NMOS 4/0.15 with a 2/0.25 dummy,
        S3 NMOS 1/0.15, S2 in the isolated p-well of X at vcmd, and a
        generator of two RC delays (15 um of res_high_po, 8 by 8 um MIM)
        that makes s1, s2 and s3 from rst_int and restore
-     - gaps 3.4 to 8.5 ns, pedestal 0.3 to 1.7 mV at vint
+     - @GAPS@
    * - cfbank
      - ten 100 fF MIM units (one fixed, nine switched on the vint side) and
        the 100 fF C_test with its plate switch
      - 1 pF to 100 fF ratio 10 by construction, 0.66 fF of extracted
        parasitic across each unit
    * - integ_core
-     - OTA1, tswitch, cfbank and Sin (NMOS 3/0.15) with a half-size dummy;
+     - OTA1, tswitch, cfbank and Sin (NMOS 6/0.15) with a half-size dummy;
        OTA1's non-inverting input is the pin vclamp
      - see sections 4 and 6
    * - postamp
      - OTA2, C1 bank of ten units, C2 of one unit, reset switch with dummy,
        gain switches on the vint side
-     - gain error -0.09 to +0.004%, reset pedestal under 0.6 mV
+     - gain error -0.10 to -0.001%
    * - lpf
      - 150 kOhm res_high_po and 2 pF MIM
-     - time constant 0.24 to 0.37 us
+     - time constant 0.30, 0.37 and 0.24 us
    * - sfbuf
-     - lvt PMOS follower 640/2 in its own n-well, 85 uA current source
+     - lvt PMOS follower 640/2 in its own n-well, 80 uA current source
      - gain 0.991 to 0.993, out 0.65 to 1.39 V for vpost of vmid -/+ 0.28 V
    * - bias
-     - NMOS diode for ibias, three 5 uA sinks, vmid divider of res_high_po
-     - sinks 4.89 to 5.02 uA, vmid 0.275 vdda, 26 uA in all
+     - NMOS diode for ibias, sinks of 7.75 uA for OTA1 and 5 uA for OTA2
+       and the follower, vmid divider of res_high_po with a 40 pF filter
+     - OTA1 sink 7.61 to 7.76 uA, others 4.81 to 4.98 uA, vmid 0.275 vdda,
+       28.4 to 29.4 uA in all
+   * - readout
+     - postamp, lpf, sfbuf and bias, the cell beside the core
+     - see sections 5 and 6
    * - sequencer
-     - 66 sky130_fd_sc_hd cells, synchronous, every output registered
+     - 67 sky130_fd_sc_hd cells, synchronous, every output registered
      - co-simulated as RTL in the whole-channel benches, as transistors in
        the power bench, routed by the stock OpenROAD flow (section 9)
 
@@ -217,20 +226,23 @@ S2 are closed and Sin is open, and both give the same first valid reading.
 
 .. _characteristics:
 
+5.1  Rows
+---------
+
 The table gives every row of the specification and of the project at each
 corner, as the range over the row's conditions, and over the mismatch
 samples where the row asks for them. The figures come from the whole
-sign-off run of 2026-12-21, ``.ci/run`` in a clean clone of commit 77dd5fc,
-which ended SIGNOFF PASS on both configurations. The integrator core is
-simulated as extracted from its layout (capacitance only). The post
-amplifier, low-pass, follower and bias are simulated from their schematics
-with junction areas and estimated wire loads, and the loop margins from the
+sign-off run @RUN@. The integrator core is simulated as extracted from its
+layout (capacitance only). The readout is simulated from its schematic with
+junction areas and estimated wire loads, and the loop margins from the
 schematic. The column From names what each row simulates.
 
 .. include:: characteristics.rst
 
-The chain benches print further figures beside their rows, from the same
-run.
+The chain bench prints further figures beside its rows, from the same run.
+The third reading of the step stands for the settled reading, so the memory
+of the frame before (memory_pct) is held apart from the gain error
+(gain_err_pct), which the test-capacitor calibration removes.
 
 .. list-table::
    :header-rows: 1
@@ -239,17 +251,22 @@ run.
    * - Figure
      - Value
      - Note
+   * - memory_pct
+     - @MEMORY@
+     - first valid reading of the +200 pA step against the third reading
+   * - gain_err_pct
+     - @GAINERR@
+     - third reading against the step, mostly the follower's gain and the
+       0.66 fF of extracted parasitic across C_F
    * - pedestal_mv
-     - 0.3 to 1.7 mV
+     - @PEDESTAL@
      - vint step when S1 opens in the first valid frame, vcmd 0.3 V
    * - ioffset_pa
-     - 0.69 to 0.71 pA
+     - @IOFFSET@
      - zero-input CDS current less the electrode's standing current
    * - vint_err_pct
-     - -1.12 to -2.09%
-     - the step read from vint at the strobe times, which holds the
-       integrating loop's memory and the 0.66 fF of extracted parasitic
-       across C_F (0.66%)
+     - @VINTERR@
+     - the step read from vint at the strobe times
    * - frames_to_valid
      - 3
      - frames after rst_n that give no reading, the three restore frames
@@ -257,37 +274,188 @@ run.
 .. figure:: plots/chain_tt.png
 
    The channel from rst_n at tt with a +200 pA step in frame 4 (chain bench,
-   extracted core, other blocks schematic).
+   extracted core, readout schematic).
 
 .. figure:: plots/linearity.png
 
    Deviation of the CDS current from its best-fit line at every corner and
-   both vcmd (linearity bench, extracted core, other blocks schematic).
+   both vcmd (linearity bench, extracted core, readout schematic).
+
+5.2  Modes
+----------
+
+Full scale counts the whole input current, the electrode's standing current
+included, with C_F at its value at the corner. At G = 1 vint binds: it ramps
+for 46.5 us from Sin closing to V_f and has 128 mV of room at ss_cold (C_F
+114.5 fF) and 168 mV at ff_hot (86.6 fF), which allows 313 pA at 100 fF.
+At G = 5 and 10 vpost binds: it ramps for 41 us from the post amplifier's
+release within vmid -/+ 0.28 V, which allows 591 pA over G at 100 fF at
+ff_hot. The output range of 0.6 to 1.45 V does not bind. At 1 pF every
+limit is ten times larger. The table gives the full scale of each mode and
+the rows that hold it. Section 6.3 gives each mode's noise and resolution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 20 54
+
+   * - C_F
+     - G
+     - Full scale
+     - Held by rows
+   * - 100 fF
+     - 1
+     - +/-300 pA
+     - the specification's linearity and chain rows
+   * - 100 fF
+     - 5
+     - +/-110 pA
+     - mode_linearity_g5, mode_step_g5
+   * - 100 fF
+     - 10
+     - +/-55 pA
+     - mode_linearity_g10, mode_step_g10
+   * - 1 pF
+     - 1
+     - +/-3 nA
+     - mode_linearity_cf1p, mode_step_cf1p, and the test readback
+   * - 1 pF
+     - 5
+     - +/-1.1 nA
+     - none (``make fullscale``)
+   * - 1 pF
+     - 10
+     - +/-550 pA
+     - none (``make fullscale``)
+
+The mode bench (``bench/modes.sp``) drives the analog path with bench
+controls at one mode a run. Frame 1 reads the standing current, frame 2 plus
+full scale and frame 3 minus full scale, which is the reversal. Frame 4
+returns to the standing current and frame 5 reads minus full scale again,
+so each sign is read as a step from a standing frame. Frames 6 to 10 step
+through five levels from minus to plus full scale for the best-fit line.
+The table gives the mode rows and the reversal, which no row holds, as the
+range over both vcmd at each corner, from the run named in section 5.1.
+
+@MODES@
+
+The reversal reads the change from plus to minus full scale against the
+minus stimulus, so the loop's memory of a change twice the stimulus adds to
+its error.
+
+5.3  Readout
+------------
+
+The readout's own configuration (``signoff/readout.toml``) holds one row on
+the readout alone. Its bench drives vint from a source through 1 kOhm with
+ramps that stand for -300 to +300 pA at 100 fF and G = 1, with both ADC
+samplers as the load. @READOUT@
 
 6  Noise
 ========
 
-ngspice has no periodic noise analysis, so the noise row is a .noise
-estimate. The noise bench holds the channel in its integrating state with
-the 47 pF electrode and refers the output noise from 100 Hz to 5 kHz to the
-pad, times sqrt(2) for the two samples of each reading, as the specification
-defines the figure. That figure, irn_pa, is 1.03 to 1.14 pA over the corners
-against the specification's 2.5 pA and its stretch goal of 1.5 pA.
+6.1  Row figure and sampled estimate
+------------------------------------
 
-The .noise figure leaves out the wideband noise of OTA1 that each sample
-folds into the frame rate. The bench therefore also prints irn_sampled_pa,
-an estimate that adds the noise at vint from 5 kHz to 20 MHz, taken over
-the CDS interval at C_F = 100 fF, with two independent samples and the 49%
-of their variance that falls in 100 Hz to 5 kHz. It is 2.06 to 2.85 pA
-over the corners, and the real-number model draws its noise with that rms.
-A seeded transient estimate (``make transient-noise``, one-off runs record,
-schematic before the final T-switch) read 1.87 and 2.00 pA at tt against
-2.34 and 2.46 pA of irn_sampled_pa.
+ngspice has no periodic noise analysis, so both noise figures are estimates
+from .noise, and say so. The noise bench holds the channel in its
+integrating state with the 47 pF electrode and refers the output noise from
+100 Hz to 5 kHz to the pad, times sqrt(2) for the two samples of each
+reading, as the specification defines the row figure irn_pa.
+
+That figure leaves out the wideband noise that each sample folds into the
+frame rate. The bench therefore also reads the noise at out from 5 kHz to
+20 MHz as a reading is taken, C_F (V_f - V_i) / (G dt), with C_F measured on
+a unit at the corner, the mode's G and dt of 37 us. The two samples of a
+frame lie 37 us apart and a reset separates the frames, so a reading carries
+twice the variance of one sample, spread evenly up to half the 20 kHz frame
+rate, of which 100 Hz to 5 kHz holds 49%. irn_sampled_pa adds that folded
+part to the row figure, and a project row holds it to the specification's
+2.5 pA at every corner and both vcmd. The bench splits the folded part into
+OTA white noise, Sin's resistance and 1/f noise. The table gives the
+figures of the run named in section 5.1 (extracted core).
+
+@NOISETABLE@
 
 .. figure:: plots/noise.png
 
    Input-referred current noise density at the pad at tt, both vcmd (noise
-   bench, .noise estimate, extracted core, other blocks schematic).
+   bench, .noise estimate, extracted core, readout schematic).
+
+6.2  Noise budget
+-----------------
+
+The table splits the folded part at the worst corner, ff_hot and vcmd
+0.7 V, by device group, from each device's part of the .noise result. OTA1
+runs at 7.75 uA, so its input pair carries half of the folded power. Sin is
+6 um wide, because its resistance sits in series with the 47 pF electrode
+and its noise folds like OTA1's. The vmid filter is 40 pF, because at G = 1
+the parked C1 units and OTA2's input capacitance carry vmid's noise to the
+output with a gain above 2.
+
+.. include:: noise_budget.rst
+
+6.3  Noise of each mode
+-----------------------
+
+The noise bench takes the mode as a parameter. ``make noise-modes`` ran it
+at all six modes, three corners and both vcmd on commit 75b45ac (extracted
+core, readout schematic). The table gives the worst figure of each mode
+over the corners and vcmd, and the ratio of full scale to the sampled
+noise. Only the G = 1, 100 fF figures are held by rows. At 1 pF the loop is
+ten times faster, so each sample folds more of OTA1's white noise, and at
+G = 1 the readout's own noise counts ten times more in current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 16 16 24 24
+
+   * - C_F
+     - G
+     - Full scale
+     - irn_pa
+     - irn_sampled_pa (where)
+     - Resolution, full scale over irn_sampled_pa
+   * - 100 fF
+     - 1
+     - +/-300 pA
+     - 1.01 pA
+     - 2.48 pA (ff_hot, vcmd 0.7 V)
+     - 121, 41.6 dB
+   * - 100 fF
+     - 5
+     - +/-110 pA
+     - 0.98 pA
+     - 2.30 pA (ff_hot, vcmd 0.7 V)
+     - 48, 33.6 dB
+   * - 100 fF
+     - 10
+     - +/-55 pA
+     - 0.98 pA
+     - 2.29 pA (ff_hot, vcmd 0.7 V)
+     - 24, 27.6 dB
+   * - 1 pF
+     - 1
+     - +/-3 nA
+     - 3.21 pA
+     - 10.90 pA (ff_hot, vcmd 0.7 V)
+     - 275, 48.8 dB
+   * - 1 pF
+     - 5
+     - +/-1.1 nA
+     - 1.17 pA
+     - 4.70 pA (ff_hot, vcmd 0.7 V)
+     - 234, 47.4 dB
+   * - 1 pF
+     - 10
+     - +/-550 pA
+     - 1.04 pA
+     - 4.38 pA (ff_hot, vcmd 0.7 V)
+     - 126, 42.0 dB
+
+6.4  Transient estimate
+-----------------------
+
+@TRANSIENT@
 
 7  Stability
 ============
@@ -319,14 +487,16 @@ leakage into the pad and the reset pedestal, and clips at the ends of OTA1's
 swing. The post amplifier applies G, and the low-pass and follower give
 ``out``. Each CDS reading carries a seeded Gaussian noise whose rms is the
 noise bench's sampled figure, irn_sampled_pa. At 1 pF that figure is scaled
-by the square root of the loop bandwidth, about 3.1 times, which is an
-extrapolation, because the noise bench gives the figure at 100 fF alone.
-C_test and tst_en are not modelled.
+by the square root of the loop bandwidth, about 3.1 times. That scaling is
+an extrapolation: the noise bench at 1 pF and G = 1 reads 4.3 times the
+100 fF figure at tt (section 6.3), because the readout's noise also counts
+ten times more in current there, so the model's noise at 1 pF is low by
+about a quarter. C_test and tst_en are not modelled.
 
 The model bench (``bench/model/run.py``) fits the parameters at each corner
 from block decks of the integrator with the electrode (extracted core), of
-the post amplifier, low-pass and follower, of the leakage into the open pad
-and of OTA1's swing, and from the noise deck. It then reads a +200 pA step
+the readout cell (post amplifier, low-pass and follower), of the leakage
+into the open pad and of OTA1's swing, and from the noise deck. It then reads a +200 pA step
 on the model and on the analog channel as transistors, driven by bench
 controls with the same timing, and prints the model's error against the
 transistors. The whole-channel step is used only for that comparison. The
@@ -502,8 +672,8 @@ The integrator core is drawn by ``layout/integ_core.py`` from device cells
 of the kit's generators, with its own MIM units, and checked by
 ``signoff run signoff/integ_core.toml``: zero DRC errors in the KLayout deck
 and in Magic's full rules, an LVS match, and the test readback of the
-extracted core alone within +0.05 to +0.09% at every corner. The core is
-678.9 by 115.1 um.
+extracted core alone within @TESTCAP_CORE@ at every corner. The core is
+695.5 by 112.4 um (78151 um2). The readout is not drawn yet.
 
 .. figure:: plots/integ_core_layout.png
 
@@ -523,13 +693,20 @@ which couples 0.16 fF or less to X.
 11  Verification
 ================
 
-Every row is judged by ``signoff run`` on ``signoff/bilclamp.toml`` and
-``signoff/integ_core.toml`` from the benches in ``bench/``, at tt, ss_cold
-and ff_hot, with 40 mismatch samples at ss_cold where a row asks for them.
-ngspice has no periodic noise analysis, so the noise figure is a .noise
-estimate of the integrating state times sqrt(2), as the specification
-defines it, and the sampled figure is a further estimate from the wideband
-noise at vint.
+Every row is judged by ``signoff run`` on ``signoff/bilclamp.toml``,
+``signoff/integ_core.toml`` and ``signoff/readout.toml`` from the benches in
+``bench/``, at tt, ss_cold and ff_hot, with 40 mismatch samples at ss_cold
+where a row asks for them. ngspice has no periodic noise analysis, so the
+noise figure is a .noise estimate of the integrating state times sqrt(2),
+as the specification defines it, and the sampled figure is a further
+estimate from the wideband noise at out.
+
+The bench ADC is a bottom-plate sampler of 2 pF. Its bottom-plate switch
+opens on the strobe's falling edge and its top-plate switch some 50 ns
+later, and every bench reads the held voltage across the capacitor 0.2 us
+after the edge, once both have opened. It reads the slope of known ramps at
+every level of the output range within 0.081% at every corner
+(``adc_sampler`` deck).
 
 Block benches drive the switch controls through 1 kOhm with 2 ns edges and
 start from the operating point with Sin, S1 and S2 closed. The chain and
@@ -546,8 +723,9 @@ kit-cell transistors.
      - Figure
      - What it runs
    * - noise
-     - irn_pa, irn_sampled_pa
-     - .noise of the analog path in the integrating state, both vcmd
+     - irn_pa, irn_sampled_pa and its white, Sin and 1/f parts
+     - .noise of the analog path in the integrating state, both vcmd, with
+       C_F measured at the corner
    * - linearity
      - inl_pct
      - CDS current at 7 levels from -300 to +300 pA, best-fit line by
@@ -573,8 +751,17 @@ kit-cell transistors.
      - pm_int_deg, pm_rst_deg, pm_post_deg
      - Tian probe at each OTA output, electrode 0, 4.7 and 47 pF
    * - chain
-     - err_pct, ioffset_pa, pedestal_mv, vint_err_pct, frames_to_valid
-     - the channel from rst_n, +200 pA step in frame 4
+     - err_pct, memory_pct, gain_err_pct, ioffset_pa, pedestal_mv,
+       vint_err_pct, frames_to_valid
+     - the channel from rst_n, +200 pA step in frames 4 to 6
+   * - modes
+     - inl_pct, step_err_pct, reversal_pct
+     - the analog path at G = 5 and 10 at 100 fF and G = 1 at 1 pF, each
+       sign of full scale from a standing frame and five levels
+   * - readout
+     - inl_pct, gain_err_pct
+     - the readout alone, vint ramps of each mode's full scale through
+       1 kOhm, both ADC samplers
    * - restore
      - err_pct, frames_to_valid, vint_margin_mv
      - the chain with -8, 0 and +8 mV at OTA1's reference, and after a
@@ -591,6 +778,15 @@ kit-cell transistors.
      - violations, slack_slow_ns, slack_fast_ns
      - the stock OpenROAD flow on sky130hd and OpenSTA at the slow and fast
        corners with a 5% derate
+
+Four decks serve ``signoff sim`` while designing and no row reads them:
+``ota`` (OTA1 alone, with each device group's share of e_w at 100 kHz),
+``post`` (postamp, lpf and sfbuf), ``bias_lpf`` (each bias sink, vmid and
+the low-pass time constant) and ``adc_sampler``. The loops bench breaks the
+post amplifier's loop inside the readout, so it stays on the schematic, and
+so do the post and bias_lpf decks, which instantiate the readout's
+sub-blocks one by one. The model's fit decks and the readout bench
+instantiate the readout cell.
 
 Four faults are planted, each a patch that signoff applies to a copy. The
 table gives what each one read in the run named in section 5.

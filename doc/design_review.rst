@@ -41,11 +41,12 @@ the table.
      - The reset pedestal is still settling at the post-amplifier release and
        at V_i (30 mV at vint, 7 pA with no input).
      - serious
-     - rst_post ends at 8 us and V_i is taken at 10 us (dt = 39 us). The
-       T-switch opens S2 first while S1 holds M, and S2's dummy is sized on
-       the extracted core.
+     - rst_post ends at 8 us and V_i is taken at 12 us (dt = 37 us; it was
+       10 us until the loop memory of R20 moved it). The T-switch opens S2
+       first while S1 holds M, and S2's dummy is sized on the extracted
+       core.
      - chain bench prints ioffset_pa and pedestal_mv
-     - pedestal_mv 0.3 to 1.7 mV, ioffset_pa 0.69 to 0.71 pA (chain, extracted core)
+     - @R2@
    * - R3
      - The reset switch cannot meet 400 Ohm and 3 fC together.
      - serious

@@ -11,17 +11,18 @@ with one ngspice run at a time on one thread, and writes the whole output to
 ``build/oneoff/NAME.log`` and the figures of every run to
 ``build/oneoff/NAME.txt``. The configuration ``oneoff/bilclamp_oneoff.toml``
 includes the channel's sign-off configuration and adds the two crossing
-corners and two benches. It lies outside ``signoff/``, so CI does not run it,
-and it eases no row. Section 4 comes from the schematic, simulated as
-transistors with junction areas and estimated wire loads. Sections 2, 3 and
-5 come from the extracted integrator core with the other blocks as
-schematics.
+corners and three benches. It lies outside ``signoff/``, so CI does not
+run it, and it eases no row.
 
-Section 4 was run on 2026-12-21 on commit 5041110, on the schematic, before
-the T-switch took its final switch order and before the integrator core was
-drawn. Sections 2, 3 and 5 were run again on the same day on commit 464e1b1
-with the core extracted from its layout, eight runs at once. The runs were made on a machine that was running
-other simulations at the same time. The table lists each target with the
+Sections 3 and 4.1 were run on 2026-12-21 on earlier circuits, named in
+each section: section 3 on commit 464e1b1 with the core extracted from its
+layout, eight runs at once, and section 4.1 on the schematic. Sections 2,
+4.2 and 4.3 were run on the same day on the circuit that the datasheet
+describes, commits 75b45ac and 0826651 (the same circuit), with the core
+extracted and the readout from its schematic. Section 5 is the crossing
+record of commit 464e1b1, before OTA1 took its present current. The runs
+were made on a machine that was running other simulations at the same
+time. The table lists each target with the
 wall-clock time of its run.
 
 .. list-table::
@@ -32,10 +33,18 @@ wall-clock time of its run.
      - Runs
      - Minutes
      - Result
-   * - ``make fullscale`` (commit 464e1b1, extracted core)
-     - 4 transients at ss_cold
-     - 6
-     - every node within its range, step errors -1.9 to -6.3%
+   * - ``make fullscale`` (commit 0826651, extracted core)
+     - 12 mode-bench runs at ss_cold and ff_hot
+     - 7
+     - every figure within the mode rows' limits
+   * - ``make noise-modes`` (commit 75b45ac, extracted core)
+     - 36 noise runs, six modes at three corners
+     - 9
+     - G = 1 at 100 fF is the worst 100 fF mode, 2.48 pA at ff_hot
+   * - ``make noise-budget`` (commit 0826651, schematic)
+     - 1 noise run at ff_hot, vcmd 0.7 V
+     - 1
+     - the datasheet's noise budget table
    * - ``make bath-vssa`` (commit 464e1b1, extracted core)
      - 4 chain runs at tt
      - 2
@@ -57,127 +66,153 @@ wall-clock time of its run.
      - 0.3
      - no setting reaches the ends of the swing, gain errors -0.5 to -1.5%
 
-2  Full scale at G = 5 and 10
-=============================
+2  Full scale of the modes without rows
+=======================================
 
-``bench/fullscale.sp`` drives the analog path with the bench controls of the
-linearity deck (1 kOhm, 2 ns edges) at C_F = 100 fF. Full scale counts the
-whole input current, so each level is the full scale less the standing
-current that the bath at 0.5 V drives through the electrode's 10 GOhm, which
-is +20 pA at vcmd 0.3 V and -20 pA at 0.7 V. Frame 1 reads the standing
-current alone, frame 2 plus and frame 3 minus full scale. The CDS current
-takes C_F at its value at the corner (114.5 fF at ss_cold), measured on one
-bank unit. The step error compares a full-scale frame less frame 1 with the
-stimulus. The deck runs at reltol = 1e-5 for the reason given in section 6.
+The mode rows hold G = 5 and 10 at 100 fF and G = 1 at 1 pF at every
+corner. ``make fullscale`` runs the mode bench (``bench/modes.sp``) on the
+other three modes, G = 1 at 100 fF and G = 5 and 10 at 1 pF, at the two
+cap corners and both vcmd: ``signoff sim signoff/bilclamp.toml modes
+--corner ss_cold,ff_hot --at cf_sel=0 --at gain=1 --at vcmd=0.3,0.7`` and
+the same with ``--at cf_sel=1 --at gain=5,10``. The bench drives the analog
+path with bench controls (1 kOhm, 2 ns edges), reads each sign of full
+scale as a step from a frame at the standing current, prints the reversal
+from plus to minus full scale apart, and fits a line through five levels.
+The memory is the first reading of the minus step against the second.
+Full scale counts the whole input current with C_F at its value at the
+corner, measured on one bank unit.
 
-The target runs ``signoff sim -j 1 oneoff/bilclamp_oneoff.toml fullscale
---corner ss_cold --at gain=5,10 --at vcmd=0.3,0.7``. The node ranges at
-ss_cold of the channel architecture, section 5.2, are held against the
-extremes of both full-scale frames over all four cases.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 20 18 18 20
-
-   * - Node
-     - Range
-     - Least
-     - Greatest
-     - Status
-   * - vpost less vmid (0.4455 V)
-     - -280 to +280 mV
-     - -192.9 mV
-     - +194.0 mV
-     - met
-   * - vint
-     - 0.17 to 0.84 V
-     - 0.256 V
-     - 0.732 V
-     - met
-   * - follower input (vlpf)
-     - 0.15 to 0.75 V
-     - 0.254 V
-     - 0.644 V
-     - met
-   * - out
-     - 0.6 to 1.45 V
-     - 0.924 V
-     - 1.310 V
-     - met
-
-Each case gave the readings below. Currents are in pA, the errors in percent
-of the stimulus, and vpost is given against vmid in mV, at the peak of each
-full-scale frame and at V_i of frame 1, just after the post amplifier is
-released.
+The target ran on commit 0826651 (extracted core, readout schematic), three
+runs at once, in 7 minutes. The table gives its figures. No row holds
+these modes; against the limits of the mode rows (1% and 3%) every figure
+is met.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 8 9 10 10 10 9 9 10 10 9
+   :widths: 10 6 10 8 10 10 10 12 12
 
-   * - G
+   * - C_F
+     - G
+     - Corner
      - vcmd (V)
-     - Full scale
-     - Frame 1
-     - Plus
-     - Minus
-     - Error plus
-     - Error minus
-     - vpost plus
-     - vpost minus
-     - vpost at release
-   * - 5
+     - inl_pct
+     - plus step (%)
+     - minus step (%)
+     - reversal (%)
+     - memory (%)
+   * - 100 fF
+     - 1
+     - ff_hot
      - 0.3
-     - 110
-     - 19.14
-     - 107.43
-     - -106.75
-     - -1.90
+     - 0.158
+     - -2.63
+     - -2.25
+     - -3.07
+     - -0.82
+   * - 100 fF
+     - 1
+     - ff_hot
+     - 0.7
+     - 0.165
+     - -2.22
+     - -2.12
      - -3.17
-     - 191.6
-     - -190.2
-     - 0.97
-   * - 5
-     - 0.7
-     - 110
-     - -19.16
-     - 108.22
-     - -104.72
-     - -2.02
-     - -4.93
-     - 193.5
-     - -185.4
-     - -0.98
-   * - 10
+     - -0.80
+   * - 100 fF
+     - 1
+     - ss_cold
      - 0.3
-     - 55
-     - 18.99
-     - 53.32
-     - -53.90
-     - -1.91
-     - -2.81
-     - 189.8
-     - -192.9
-     - 1.67
-   * - 10
+     - 0.041
+     - -1.63
+     - -1.54
+     - -1.93
+     - -0.43
+   * - 100 fF
+     - 1
+     - ss_cold
      - 0.7
-     - 55
-     - -19.26
-     - 54.21
-     - -52.08
-     - -2.04
-     - -6.25
-     - 194.0
-     - -184.1
-     - -2.19
+     - 0.118
+     - -1.57
+     - -1.61
+     - -2.24
+     - -0.54
+   * - 1 pF
+     - 10
+     - ff_hot
+     - 0.3
+     - 0.007
+     - -1.48
+     - -1.47
+     - -1.70
+     - 0.01
+   * - 1 pF
+     - 10
+     - ff_hot
+     - 0.7
+     - 0.006
+     - -1.45
+     - -1.46
+     - -1.68
+     - 0.01
+   * - 1 pF
+     - 5
+     - ff_hot
+     - 0.3
+     - 0.005
+     - -1.48
+     - -1.47
+     - -1.67
+     - 0.00
+   * - 1 pF
+     - 5
+     - ff_hot
+     - 0.7
+     - 0.006
+     - -1.45
+     - -1.45
+     - -1.66
+     - -0.00
+   * - 1 pF
+     - 10
+     - ss_cold
+     - 0.3
+     - 0.013
+     - -1.25
+     - -1.27
+     - -1.27
+     - 0.07
+   * - 1 pF
+     - 10
+     - ss_cold
+     - 0.7
+     - 0.011
+     - -1.24
+     - -1.28
+     - -1.26
+     - 0.07
+   * - 1 pF
+     - 5
+     - ss_cold
+     - 0.3
+     - 0.013
+     - -1.25
+     - -1.26
+     - -1.26
+     - 0.07
+   * - 1 pF
+     - 5
+     - ss_cold
+     - 0.7
+     - 0.011
+     - -1.24
+     - -1.27
+     - -1.27
+     - 0.07
 
-All four cases pass. At G = 10 the post-amplifier output stays within 194 mV
-of vmid, 86 mV inside its range, and the pedestal left at the release is under
-2.2 mV against the 5 mV of the channel architecture, section 5.4. Every step
-error is negative and within the 10% of the main-function rows. The largest
-error falls on the negative step at G = 10 and vcmd 0.7 V, 3.4 pA. The
-target runs ss_cold alone. At the cap-low corner C_F is about 24% smaller
-than here, so the same currents would swing vpost by about 256 mV, an
-estimate that no run has checked.
+vint stayed within 0.17 to 0.88 V and out within 0.68 to 1.30 V in every
+run. An earlier form of this record stepped from plus straight to minus
+full scale and read -6.25% at G = 10, which was a reading of a reversal
+(design review, R23).
 
 3  Bath at vssa
 ===============
@@ -431,6 +466,20 @@ Frame  vcmd 0.3 V  vcmd 0.7 V
 34     -1.764      0.069
 35     -5.109      -3.545
 =====  ==========  ==========
+
+4.3  Noise of every mode
+------------------------
+
+``make noise-modes`` runs the noise deck under the name noise_modes, which
+no row reads, at C_F = 100 fF and 1 pF, G = 1, 5 and 10, the three corners
+and both vcmd: 36 runs, three at once, in 9 minutes on commit 75b45ac. The
+deck converts the noise at out with C_F measured at the corner and the
+mode's G. The datasheet, section 6.3, gives the worst figure of each mode.
+At 100 fF, G = 1 is the noisiest mode (2.48 pA at ff_hot and vcmd 0.7 V),
+and G = 5 and 10 read 2.30 and 2.29 pA there, because the readout's noise
+counts less at higher gain. At 1 pF the loop is ten times faster and the
+readout's noise counts ten times more in current, so G = 1 reads 10.9 pA
+and G = 5 and 10 read 4.7 and 4.4 pA, all at ff_hot and vcmd 0.7 V.
 
 5  Crossings
 ============
