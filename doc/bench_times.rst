@@ -6,10 +6,11 @@ bilclamp bench run times
 =========================
 
 The table gives the wall-clock seconds of the runs of each bench in the
-clean-clone run of ``.ci/run`` on 2026-12-21 (commit 77dd5fc), on an 8-core
-machine with the integrator core extracted from its layout. Each figure is
-the time from the writing of a run's deck or command to the last line of its
-log. signoff runs the benches in parallel over the machine's cores.
+clean-clone run of ``.ci/run`` on 2026-12-21 (commit bd5b531), on an 8-core
+machine with the integrator core extracted from its layout and the readout
+from its schematic. Each figure is the time from the writing of a run's
+deck or command to the last line of its log. signoff runs the benches in
+parallel over the machine's cores.
 
 .. list-table::
    :header-rows: 1
@@ -22,78 +23,83 @@ log. signoff runs the benches in parallel over the machine's cores.
      - What a run simulates
    * - noise
      - 6
-     - 8 to 19
-     - 81
-     - operating point and three .noise sweeps of the analog path
+     - 15 to 22
+     - 113
+     - operating point, C_F ramp and three .noise sweeps of the analog path, with the split of the folded part
    * - linearity
      - 6
-     - 57 to 84
-     - 427
+     - 92 to 100
+     - 569
      - 8 frames of the analog path with bench controls
    * - offset
      - 80
-     - 8 to 17
-     - 860
+     - 11 to 15
+     - 1050
      - operating point and 10.5 us of the integrator, 40 samples
    * - reset
      - 6
-     - 37 to 56
-     - 266
+     - 64 to 72
+     - 416
      - 4 frames of the integrator
    * - testcap
      - 46
-     - 9 to 18
-     - 538
+     - 14 to 21
+     - 837
      - 2 frames of the integrator at C_F = 1 pF, 40 samples
    * - leakage
      - 6, and 6 for the planted fault
-     - 5 to 6
-     - 31
+     - 7 to 9
+     - 50
      - 1 frame of the integrator at 70 C
    * - power
      - 1
-     - 323
-     - 323
+     - 403
+     - 403
      - 15 us of the channel with its sequencer as transistors
    * - loops
      - 9
-     - 14 to 31
-     - 165
+     - 18 to 38
+     - 246
      - two AC sweeps of nine broken loops (schematic)
    * - chain
      - 3
-     - 117 to 137
-     - 375
-     - 255 us of the channel, sequencer co-simulated
+     - 225 to 238
+     - 691
+     - 355 us of the channel, sequencer co-simulated
    * - restore
      - 24
-     - 87 to 193
-     - 2907
+     - 135 to 316
+     - 4658
      - 255 us of the channel, 505 us for the vcmd steps
+   * - modes
+     - 18
+     - 107 to 125
+     - 2068
+     - 11 frames of the analog path at one mode with bench controls
    * - model
      - 3, and 3 for the planted fault
-     - 57 to 64
-     - 182
+     - 75 to 89
+     - 252
      - six block decks and the analog channel on a +200 pA step, three ngspice runs at once, then the model in Icarus
    * - logic
      - 1, and 1 for the planted fault
-     - 12
-     - 12
-     - 11.4 ms of the sequencer RTL with the model, and the reset tests on the RTL and on the gate netlist, in Icarus
+     - 14
+     - 14
+     - the sequencer's Icarus benches and the reset tests
    * - flow
      - 1
-     - 141
-     - 141
+     - 165
+     - 165
      - the stock OpenROAD flow on two threads and OpenSTA at two corners
 
-The drawn core's own configuration adds 19 s of testcap runs and about 30 s
-of DRC, LVS and extraction, and the planted faults 72 s of the channel's
-run. The whole of ``.ci/run`` took 16 minutes 7 seconds on 8 cores. A later
-clean-clone run on commit be0fe89, whose benches and figures are the same,
-took 22 minutes 2 seconds on the same machine. The
-benches hold about 110 CPU-minutes, counting the model bench's three
-simulations and the flow's two threads, so a 2-core machine needs about an
-hour.
+The channel's spec check took 1494 s and its planted faults 128 s. The
+drawn core's own configuration adds 19 s of testcap runs and about 45 s of
+DRC, LVS and extraction, and the readout's 72 s of readout runs. The whole
+of ``.ci/run`` took 28 minutes 23 seconds on 8 cores. The benches hold
+about 190 CPU-minutes, counting the model bench's three simulations and the
+flow's two threads, so a 2-core machine needs about an hour and a half.
+The restore bench holds 78 of them, and the mode bench, new in this run,
+35.
 
 2  Recorded long runs
 =====================
@@ -132,3 +138,7 @@ The two agree within 0.02% of the step and 0.4 pA. An earlier
 61 minutes and read -0.40%, 1% above the co-simulated chain, because the
 bench's C_F reference then took the 1 fF of cshunt that the kit-cell runs
 need (design notes, section 4.4).
+
+The chain bench now reads frames 4 to 6, 100 us more than the runs above,
+so ``make chain-gates`` takes about 40% longer. It was not run again on the
+present circuit.

@@ -63,7 +63,7 @@ run named in section 5, on the extracted core.
        S3 NMOS 1/0.15, S2 in the isolated p-well of X at vcmd, and a
        generator of two RC delays (15 um of res_high_po, 8 by 8 um MIM)
        that makes s1, s2 and s3 from rst_int and restore
-     - @GAPS@
+     - gaps 3.5 to 8.6 ns, pedestal 2.3 to 5.3 mV at vint (vcmd 0.3 V)
    * - cfbank
      - ten 100 fF MIM units (one fixed, nine switched on the vint side) and
        the 100 fF C_test with its plate switch
@@ -232,7 +232,7 @@ S2 are closed and Sin is open, and both give the same first valid reading.
 The table gives every row of the specification and of the project at each
 corner, as the range over the row's conditions, and over the mismatch
 samples where the row asks for them. The figures come from the whole
-sign-off run @RUN@. The integrator core is simulated as extracted from its
+sign-off run of commit bd5b531, ``.ci/run`` in a clean clone on 2026-12-21, which ended SIGNOFF PASS on the channel and the core and SIGNOFF OPEN on the readout, whose only open item is its layout. The integrator core is simulated as extracted from its
 layout (capacitance only). The readout is simulated from its schematic with
 junction areas and estimated wire loads, and the loop margins from the
 schematic. The column From names what each row simulates.
@@ -252,20 +252,20 @@ of the frame before (memory_pct) is held apart from the gain error
      - Value
      - Note
    * - memory_pct
-     - @MEMORY@
+     - -0.55, -0.43 and -0.84% (tt, ss_cold, ff_hot)
      - first valid reading of the +200 pA step against the third reading
    * - gain_err_pct
-     - @GAINERR@
+     - -1.09, -1.15 and -1.66%
      - third reading against the step, mostly the follower's gain and the
        0.66 fF of extracted parasitic across C_F
    * - pedestal_mv
-     - @PEDESTAL@
+     - 3.5, 2.3 and 5.3 mV
      - vint step when S1 opens in the first valid frame, vcmd 0.3 V
    * - ioffset_pa
-     - @IOFFSET@
+     - 0.88, 0.93 and 0.73 pA
      - zero-input CDS current less the electrode's standing current
    * - vint_err_pct
-     - @VINTERR@
+     - -0.96, -0.85 and -1.73%
      - the step read from vint at the strobe times
    * - frames_to_valid
      - 3
@@ -336,7 +336,60 @@ through five levels from minus to plus full scale for the best-fit line.
 The table gives the mode rows and the reversal, which no row holds, as the
 range over both vcmd at each corner, from the run named in section 5.1.
 
-@MODES@
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 20 20 20
+
+   * - Mode
+     - Figure (row limit)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - G = 5, 100 fF
+     - inl_pct (1%)
+     - 0.13 to 0.14
+     - 0.14 to 0.17
+     - 0.17 to 0.20
+   * -
+     - step, both signs (+/-3%)
+     - -1.50 to -1.68
+     - -1.61 to -1.65
+     - -2.11 to -2.37
+   * -
+     - reversal (no row)
+     - -2.22 to -2.76
+     - -1.96 to -2.51
+     - -3.09 to -3.57
+   * - G = 10, 100 fF
+     - inl_pct (1%)
+     - 0.14 to 0.16
+     - 0.12 to 0.32
+     - 0.17 to 0.21
+   * -
+     - step, both signs (+/-3%)
+     - -1.56 to -1.64
+     - -1.60 to -1.66
+     - -2.04 to -2.29
+   * -
+     - reversal (no row)
+     - -2.00 to -3.23
+     - -1.84 to -3.00
+     - -2.94 to -4.27
+   * - G = 1, 1 pF
+     - inl_pct (1%)
+     - 0.008 to 0.031
+     - 0.024 to 0.028
+     - 0.008 to 0.036
+   * -
+     - step, both signs (+/-3%)
+     - -1.26 to -1.30
+     - -1.16 to -1.23
+     - -1.43 to -1.55
+   * -
+     - reversal (no row)
+     - -1.26 to -1.27
+     - -1.15 to -1.18
+     - -1.48 to -1.49
 
 The reversal reads the change from plus to minus full scale against the
 minus stimulus, so the loop's memory of a change twice the stimulus adds to
@@ -348,7 +401,10 @@ its error.
 The readout's own configuration (``signoff/readout.toml``) holds one row on
 the readout alone. Its bench drives vint from a source through 1 kOhm with
 ramps that stand for -300 to +300 pA at 100 fF and G = 1, with both ADC
-samplers as the load. @READOUT@
+samplers as the load. It reads 0.012% (tt), 0.006% (ss_cold) and 0.002% (ff_hot) of full scale
+against the 1% of its row, with a slope 0.72 to 0.78% under G from the
+follower's gain, on the schematic. The readout is not drawn yet, so the row
+stands open in ``signoff/pending`` until its layout is in.
 
 6  Noise
 ========
@@ -374,7 +430,63 @@ part to the row figure, and a project row holds it to the specification's
 OTA white noise, Sin's resistance and 1/f noise. The table gives the
 figures of the run named in section 5.1 (extracted core).
 
-@NOISETABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner, vcmd
+     - irn_pa
+     - folded
+     - white
+     - Sin
+     - 1/f
+     - irn_sampled_pa
+   * - tt, 0.3 V
+     - 0.93
+     - 2.04
+     - 1.62
+     - 0.44
+     - 1.17
+     - 2.25
+   * - tt, 0.7 V
+     - 0.96
+     - 2.13
+     - 1.66
+     - 0.59
+     - 1.19
+     - 2.33
+   * - ss_cold, 0.3 V
+     - 0.89
+     - 1.94
+     - 1.50
+     - 0.49
+     - 1.12
+     - 2.13
+   * - ss_cold, 0.7 V
+     - 0.94
+     - 2.10
+     - 1.54
+     - 0.83
+     - 1.15
+     - 2.30
+   * - ff_hot, 0.3 V
+     - 0.99
+     - 2.20
+     - 1.78
+     - 0.45
+     - 1.21
+     - 2.41
+   * - ff_hot, 0.7 V
+     - 1.01
+     - 2.27
+     - 1.82
+     - 0.53
+     - 1.23
+     - 2.48
+
+All figures are in pA rms. The row figure meets the specification's 2.5 pA
+and its stretch goal of 1.5 pA, and the sampled figure meets 2.5 pA with
+0.02 pA to spare at ff_hot and vcmd 0.7 V.
 
 .. figure:: plots/noise.png
 
@@ -455,7 +567,14 @@ G = 1 the readout's own noise counts ten times more in current.
 6.4  Transient estimate
 -----------------------
 
-@TRANSIENT@
+A seeded transient estimate (``make transient-noise``, one-off runs record,
+section 4.2, commit 75b45ac, extracted core) puts OTA1's white noise, as one
+trrandom source in its reference input, through the real frame and the ADC
+samplers for 32 frames. It read 2.04 and 2.16 pA at tt and 2.20 and 2.30 pA
+at ff_hot (vcmd 0.3 and 0.7 V), against irn_sampled_pa of 2.25, 2.33, 2.41
+and 2.48 pA, which also counts the 1/f noise, Sin, the readout and the row
+figure. It lies 10 to 12% above the .noise figure of the same source, within
+its statistical uncertainty of about 12%.
 
 7  Stability
 ============
@@ -465,8 +584,11 @@ both sides kept, and its phase margin read at the first unity crossing. The
 integrating loop is judged at both C_F with 0, 4.7 and 47 pF of electrode,
 the integrator's reset loop with S1 and S2 in it, and the post amplifier in
 its amplify and reset phases at G = 1, 5 and 10. The lowest margins are
-87.9 degrees integrating, 73.1 degrees in reset and 58.1 degrees in the post
-amplifier's reset phase, all at ff_hot (schematic).
+89.7 degrees integrating (ff_hot), 60.1 degrees in reset (ss_cold) and 47.5
+degrees in the post amplifier's reset phase (ff_hot), on the schematic in
+the run named in section 5.1. OTA2 shares OTA1's drawing at 5 uA of bias,
+and the Cc of 10.95 pF that sets the integrating loop's memory leaves it
+the smallest margin.
 
 .. figure:: plots/loop_gain.png
 
@@ -516,64 +638,71 @@ section 5.
      - 114.48
      - 86.60
    * - integrator gain at 100 fF and at 1 pF
-     - 0.9909, 0.9938
-     - 0.9918, 0.9945
-     - 0.9864, 0.9925
+     - 0.9913, 0.9943
+     - 0.9921, 0.9947
+     - 0.9854, 0.9931
    * - loop time constant tau_L (us)
-     - 3.86
-     - 3.61
-     - 4.24
+     - 3.14
+     - 2.94
+     - 3.50
    * - clamp offset (mV)
-     - -0.005
-     - -0.004
-     - -0.015
+     - 0.004
+     - 0.004
+     - 0.009
    * - offset current with bench controls (pA)
-     - -1.88
-     - -0.89
-     - -3.64
+     - -1.87
+     - -0.79
+     - -3.87
    * - leakage into the pad (pA)
-     - 0.000
-     - 0.0003
-     - 0.0018
+     - 0.0000
+     - -0.0003
+     - -0.0016
    * - reset pedestal at vint (mV)
-     - 0.57
-     - 0.97
-     - 0.43
+     - 2.75
+     - 2.84
+     - 2.52
    * - OTA1 swing (V)
-     - 0.017 to 1.743
-     - 0.040 to 1.569
-     - 0.015 to 1.920
+     - 0.025 to 1.751
+     - 0.045 to 1.555
+     - 0.026 to 1.931
    * - post-amplifier gain at G = 1, 5, 10
-     - 1.0003, 5.0015, 10.011
-     - 1.0003, 5.0014, 10.017
-     - 1.0006, 4.9973, 10.007
+     - 1.0000, 5.0174, 10.135
+     - 1.0000, 5.0083, 10.100
+     - 1.0003, 5.0164, 10.142
    * - low-pass time constant (us)
      - 0.30
      - 0.37
      - 0.24
    * - follower gain
-     - 0.9924
+     - 0.9923
      - 0.9916
      - 0.9926
    * - noise of one reading at 100 fF (pA rms)
-     - 2.34
-     - 2.06
-     - 2.75
+     - 2.25
+     - 2.13
+     - 2.41
    * - +200 pA step, transistors and model (pA)
-     - 195.81, 195.63
-     - 196.21, 195.96
-     - 194.37, 194.37
+     - 196.67, 196.41
+     - 196.77, 196.54
+     - 195.01, 195.05
    * - model against transistors, model.err_pct (row: -2 to 2%)
-     - -0.09%
-     - -0.13%
-     - -0.0003%
+     - -0.133%
+     - -0.116%
+     - 0.022%
    * - model against the step, model.readback_err_pct (row: -10 to 10%)
-     - -2.18%
-     - -2.02%
-     - -2.82%
+     - -1.80%
+     - -1.73%
+     - -2.48%
 
 The leakage at tt reads zero, because vint does not move between the two
-strobes of the leakage deck there.
+strobes of the leakage deck there. The fitted gain at G = 10 lies 1.0 to
+1.4% above the post deck's figure for the post amplifier alone (-0.002 to
+-0.016%), and it was 10.01 on the circuit of commit 77dd5fc. Its cause was
+not run down. The fit deck takes vmid from the readout's own divider with
+its 40 pF filter, where the post deck holds vmid with a source, and at
+G = 10 vpost follows a drift of vmid eleven times, which is the likely
+difference. The model's rows read G = 1, and the mode rows read G = 10 on
+the transistors, where every step is within 2.3%.
 
 Records too long for CI run on the model at each corner's fitted
 parameters, and their results are kept in the one-off runs record, sections
@@ -642,14 +771,14 @@ time. The table gives the results of the run named in section 5.
      - 0
      - at most 0
    * - flow.slack_slow_ns, worst of setup and hold
-     - 0.654 ns
+     - 0.653 ns
      - at least 0 ns
    * - flow.slack_fast_ns, worst of setup and hold
      - 0.161 ns
      - at least 0 ns
 
-The routed sequencer holds 21 registers and 3 clock buffers, 1154 um2 of
-cells on a 68 by 68 um die. The worst hold path is the reset synchroniser's
+The routed sequencer holds 21 registers, 1206 um2 of cells on a 68 by
+68 um die. The worst hold path is the reset synchroniser's
 second stage at both corners. One extraction serves both corners, because
 the platform has one set of extraction rules, and the fast Liberty is for
 1.95 V against the top of the supply range at 1.98 V, the nearest view of
@@ -672,7 +801,7 @@ The integrator core is drawn by ``layout/integ_core.py`` from device cells
 of the kit's generators, with its own MIM units, and checked by
 ``signoff run signoff/integ_core.toml``: zero DRC errors in the KLayout deck
 and in Magic's full rules, an LVS match, and the test readback of the
-extracted core alone within @TESTCAP_CORE@ at every corner. The core is
+extracted core alone within +0.04 to +0.09% at every corner. The core is
 695.5 by 112.4 um (78151 um2). The readout is not drawn yet.
 
 .. figure:: plots/integ_core_layout.png
@@ -800,31 +929,37 @@ table gives what each one read in the run named in section 5.
      - Caught by
    * - s3_to_vssa
      - S3 tied to vssa in the schematic and the layout alike
-     - leakage row, 30 pA to 18 nA
+     - leakage row, 30 pA to 18.5 nA
    * - cf_unit_side
      - the C_F unit's side typed 6.29 for 6.92 um, in the schematic and the
        layout alike, so LVS still matches
-     - model_readback row, +16.2 to +17.1%, through the model's fitted gain
+     - model_readback row, +17.1 to +17.9%, through the model's fitted gain
    * - x_spine_short
      - the summing node's spine in the C_F array cut short of its upper bar
      - LVS of the drawn core
    * - samp_i_late
      - the V_i strobe decoded one cycle late in the sequencer's RTL
-     - logic bench, 809 failed checks
+     - logic bench, 808 failed checks
 
 12  Open items
 ==============
 
-Every row of the specification is built and met, and both sign-off
-configurations end SIGNOFF PASS. The items that stand in ``signoff/pending``
-are block targets of the channel architecture that are missed while the
-rows that they serve are met: the 1/f corner of OTA1 (8.5 to 11.5 kHz
-against 2 kHz), its white noise at ff_hot (6.2 to 6.4 nV/rtHz against 6),
-its margin alone with 5.5 pF (43 degrees at ff_hot), the resistance of S1
-and S2 (1.92 kOhm at ss_cold and vcmd 0.7 V against 500 Ohm), and the OTA,
-follower and loop-term targets at the crossings of the ranges, which the
-one-off runs record.
+Every row of the specification and of the project is built and met. The
+channel's and the core's configurations end SIGNOFF PASS, and the readout's
+ends SIGNOFF OPEN, because its row runs on the schematic until the readout
+is drawn. The other items that stand in ``signoff/pending`` are targets of
+the channel architecture that are missed while the rows that they serve are
+met: OTA1's 1/f corner (9.3 to 12 kHz against 4 kHz) and white noise (5.3
+nV/rtHz at ff_hot against 3.8), the folded part of the sampled noise (2.27
+pA against 1.9) and the sampled noise against its aim of 2.1 pA, OTA1's
+margin alone with 5.5 pF (19 degrees at ss_cold), the resistance of S1 and
+S2 (1.92 kOhm against 500 Ohm), and the OTA, follower and loop-term targets
+at the crossings of the ranges, whose record is of an earlier circuit and
+was not run again with OTA1 at 7.75 uA.
 
-The post amplifier, low-pass, follower and bias are not drawn, so every row
-holds them as schematics. The model's noise at 1 pF is extrapolated from
-the figure at 100 fF, and the model leaves out C_test.
+The sampled noise meets its 2.5 pA with 0.02 pA to spare and the loop
+memory its 1% with 0.16% to spare, both at ff_hot, because a shorter loop
+time constant moves one against the other. The model's noise at 1 pF is
+extrapolated from the figure at 100 fF and reads about a quarter low, the
+model's fitted gain at G = 10 is 1.0 to 1.4% high (section 8), and the
+model leaves out C_test.

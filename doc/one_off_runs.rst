@@ -49,10 +49,10 @@ wall-clock time of its run.
      - 4 chain runs at tt
      - 2
      - chain row met with the bath at vssa
-   * - ``make transient-noise`` (commit 5041110, schematic)
-     - 2 noise runs and 2 transient estimates at tt
-     - 20.6
-     - 1.87 and 2.00 pA against irn_sampled_pa of 2.34 and 2.46 pA
+   * - ``make transient-noise`` (commit 75b45ac, extracted core)
+     - 4 noise runs and 4 transient estimates at tt and ff_hot
+     - 43
+     - 2.04 to 2.30 pA against irn_sampled_pa of 2.25 to 2.48 pA
    * - ``make crossings`` (commit 464e1b1, extracted core, 8 runs at once)
      - 11 benches at 2 crossings, 194 runs
      - 25
@@ -358,113 +358,135 @@ Gaussian trrandom source in the same pin, with a new value every 50 ns, so
 that sigma is e_w / sqrt(2 x 50 ns). Its seed is the fixed seed that signoff
 gives every run (1). The transient then runs three frames without noise and
 32 frames with it, at reltol = 1e-5, and reads the CDS current of each frame
-through out and the samplers, with C_F measured at the corner. The noise of a
-frame is its reading less the mean of the quiet frames, and their rms is
-scaled by sqrt(0.49) to the band of 100 Hz to 5 kHz on the assumption of
-section 4.1. The same .noise run also gives the folded figure that the noise
+through out and the samplers, with C_F measured at the corner and dt of
+37 us. The noise of a frame is its reading less the mean of the quiet
+frames, and their rms is scaled by sqrt(0.49) to the band of 100 Hz to
+5 kHz. The same .noise run also gives the folded figure that the noise
 bench would print for this white source alone (irn_folded_white_pa).
 
-The target runs ``signoff sim -j 1 oneoff/bilclamp_oneoff.toml noise
-noise_transient --corner tt --at vcmd=0.3,0.7``. The table gives the figures
-of both benches at tt.
+The target runs ``signoff sim oneoff/bilclamp_oneoff.toml noise
+noise_transient --corner tt,ff_hot --at vcmd=0.3,0.7``, tt and the worst
+corner of the noise_sampled row. It ran on commit 75b45ac (extracted core,
+readout schematic), four runs at once, and each transient took about 40
+minutes, so the deck's entry allows 90. An earlier attempt under the
+default time-out of 30 minutes did not finish. The table gives the figures
+of both benches.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 44 14 14 14 14
 
    * - Figure
-     - vcmd 0.3 V
-     - vcmd 0.7 V
+     - tt, 0.3 V
+     - tt, 0.7 V
+     - ff_hot, 0.3 V
+     - ff_hot, 0.7 V
    * - white level at OTA1's reference input, ew_nv (nV/rtHz)
-     - 6.28
-     - 6.76
+     - 5.10
+     - 5.45
+     - 5.78
+     - 6.04
    * - sigma of the trrandom source, sigma_uv (uV)
-     - 19.9
-     - 21.4
+     - 16.1
+     - 17.2
+     - 18.3
+     - 19.1
    * - spread of the three quiet frames, quiet_spread_pa (pA)
-     - 0.006
+     - 0.000
      - 0.001
+     - 0.016
+     - 0.004
    * - rms over the 32 noisy frames, inoise_frame_pa (pA)
-     - 2.67
-     - 2.86
+     - 2.91
+     - 3.09
+     - 3.15
+     - 3.29
    * - transient estimate in 100 Hz to 5 kHz, inoise_band_pa (pA)
-     - 1.87
-     - 2.00
+     - 2.04
+     - 2.16
+     - 2.20
+     - 2.30
    * - .noise figure of the same white source, irn_folded_white_pa (pA)
-     - 1.94
+     - 1.86
+     - 1.96
+     - 1.97
      - 2.05
    * - noise bench, irn_folded_pa (pA)
-     - 2.09
+     - 2.04
+     - 2.13
      - 2.20
+     - 2.27
    * - noise bench, irn_sampled_pa (pA)
-     - 2.34
-     - 2.46
+     - 2.25
+     - 2.33
+     - 2.41
+     - 2.48
    * - noise bench, row figure irn_pa (pA)
-     - 1.06
-     - 1.10
+     - 0.93
+     - 0.96
+     - 0.99
+     - 1.01
 
-The transient estimate lies within 4% of the .noise figure of the same white
-source, well inside its own statistical uncertainty of about 12% (one
-standard deviation over 32 frames). It lies 20% below irn_sampled_pa at vcmd
-0.3 V and 18% below at 0.7 V. In the noise bench's own figures, the white
-source alone gives 1.94 of the 2.09 pA folded part at vcmd 0.3 V, and the row
-figure of 1.06 pA adds to the folded part in quadrature, which makes up the
-difference.
+The transient estimate lies 10 to 12% above the .noise figure of the same
+white source, inside its own statistical uncertainty of about 12% (one
+standard deviation over 32 frames), and 7 to 9% below irn_sampled_pa, which
+also counts OTA1's 1/f noise, Sin, the readout and the row figure. The
+earlier record of this run, on the schematic of commit 5041110 with V_i at
+10 us, read 1.87 and 2.00 pA at tt against 2.34 and 2.46 pA.
 
 The estimate includes all noise that reaches vint between 100 kHz and 1 MHz,
 referred to OTA1's reference input as one white source, which is mostly the
 thermal noise of OTA1. That source acts through the real frame, so the
 folding by the two samples, the OTA1 noise that X carries when Sin closes,
 the settling of the loop at V_i, and the post amplifier, low-pass, follower
-and samplers all shape the figure. It leaves out OTA1's 1/f noise (corner 8
-to 12 kHz), the electrode's 10 GOhm, leakage shot noise, the thermal charge
-that Sin and S2 freeze when they open, and the noise of the post amplifier,
-follower and ADC, because ngspice keeps every device silent in a transient.
-It also leaves out the low-frequency noise that the row figure counts. Both
-runs draw the same sequence from the same seed, so they are not two
-independent estimates.
+and samplers all shape the figure. It leaves out OTA1's 1/f noise, Sin's
+own resistance, the electrode's 10 GOhm, leakage shot noise, the thermal
+charge that Sin and S2 freeze when they open, and the noise of the readout
+and ADC, because ngspice keeps every device silent in a transient. All runs
+draw the same sequence from the same seed, so they are not independent
+estimates.
 
-The CDS current of every frame is listed below in pA. Frames 1 to 3 run
-without noise.
+The CDS current of every frame at tt is listed below in pA. Frames 1 to 3
+run without noise.
 
 =====  ==========  ==========
 Frame  vcmd 0.3 V  vcmd 0.7 V
 =====  ==========  ==========
-1      -1.471      0.228
-2      -1.482      0.231
-3      -1.484      0.228
-4      -7.098      -5.703
-5      0.695       2.661
-6      -4.342      -2.656
-7      -2.286      -0.428
-8      -0.021      1.853
-9      -0.777      1.030
-10     -0.277      1.607
-11     0.026       1.966
-12     -0.238      1.592
-13     3.768       5.906
-14     -2.830      -1.164
-15     -0.351      1.576
-16     -1.984      -0.210
-17     -6.011      -4.514
-18     -0.261      1.707
-19     -4.660      -3.032
-20     -1.866      -0.013
-21     -1.015      0.843
-22     4.729       6.988
-23     -1.153      0.600
-24     -0.049      1.874
-25     2.463       4.473
-26     -3.168      -1.546
-27     0.872       2.830
-28     -3.832      -2.189
-29     -0.346      1.551
-30     0.256       2.092
-31     0.120       1.938
-32     3.143       5.239
-33     -1.833      -0.062
-34     -1.764      0.069
-35     -5.109      -3.545
+1      0.421       0.076     
+2      0.421       0.078     
+3      0.421       0.076     
+4      0.751       0.424     
+5      1.908       1.702     
+6      -1.094      -1.510    
+7      -0.748      -1.119    
+8      -2.678      -3.191    
+9      3.161       3.005     
+10     -7.714      -8.460    
+11     -0.365      -0.740    
+12     1.456       1.135     
+13     4.169       4.101     
+14     -0.492      -0.851    
+15     -3.502      -4.120    
+16     3.929       3.864     
+17     2.218       1.935     
+18     6.836       6.847     
+19     1.221       0.959     
+20     1.175       0.938     
+21     -6.409      -7.144    
+22     2.772       2.618     
+23     1.513       1.297     
+24     -0.689      -1.075    
+25     1.227       0.956     
+26     0.956       0.640     
+27     1.951       1.770     
+28     -1.124      -1.521    
+29     -2.321      -2.823    
+30     1.002       0.751     
+31     0.576       0.200     
+32     2.299       2.151     
+33     3.461       3.296     
+34     3.256       3.077     
+35     2.251       1.997     
 =====  ==========  ==========
 
 4.3  Noise of every mode

@@ -69,8 +69,8 @@ xs2  m    s2   x    vcmd sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16  as=1.16 
 * Dummy on x, clocked in antiphase. It closes one inverter delay before S2
 * opens, so the loop takes part of its charge and half of S2 is too little.
 * The chain bench on the extracted core set its gate area, on a long
-* channel for less overlap: -4.7 to +1.7 mV of pedestal over the corners
-* and both vcmd.
+* channel for less overlap. The chain of the sign-off run of commit bd5b531
+* reads 2.3 to 5.3 mV of pedestal at vint over the corners at vcmd 0.3 V.
 xs2d x    s2b  x    vcmd sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- S3, m to vcmd

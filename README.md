@@ -28,52 +28,60 @@ with a full scale of +/-300 pA at C_F = 100 fF and G = 1.
 ## Results
 
 The table gives the specification's rows as the last whole sign-off run
-printed them (`.ci/run` in a clean clone of commit 77dd5fc on 2026-12-21,
-which runs `signoff run` on `signoff/bilclamp.toml` and
-`signoff/integ_core.toml`; both ended SIGNOFF PASS). The integrator core is
-drawn, extracted with Magic (capacitance only) and simulated as extracted in
-every row that contains it. The post amplifier, low-pass, follower and bias
-are not drawn and are simulated from their schematics with junction areas
-and estimated wire loads. Each figure is the worst of the corners tt (1.8 V,
-27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res
-and cap low). The datasheet gives every row at each corner.
+printed them (`.ci/run` in a clean clone of commit bd5b531 on 2026-12-21,
+which runs `signoff run` on `signoff/bilclamp.toml`,
+`signoff/integ_core.toml` and `signoff/readout.toml`; the first two ended
+SIGNOFF PASS and the readout's SIGNOFF OPEN with only its layout open). The
+integrator core is drawn, extracted with Magic (capacitance only) and
+simulated as extracted in every row that contains it. The readout (post
+amplifier, low-pass, follower and bias) is not drawn yet and is simulated
+from its schematic with junction areas and estimated wire loads. Each
+figure is the worst of the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C,
+res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). The datasheet
+gives every row at each corner.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| noise, irn_pa | at most 2.5 pA (stretch 1.5) | 1.14 pA | ff_hot, vcmd 0.7 V | extracted core, other blocks schematic | met, stretch met |
-| linearity, inl_pct | at most 1% | 0.50% | ff_hot, vcmd 0.7 V | extracted core, other blocks schematic | met |
-| clamp offset, vos_mv | mean -/+ 3 sigma within +/-8 mV | +2.20 mV | ss_cold, 40 samples | extracted core | met |
-| reset, err_mv | at most 1 mV | 0.019 mV | ff_hot | extracted core | met |
-| test readback, err_pct | +/-3%, corners and 40 samples | +0.22% | ss_cold, sample 11 | extracted core | met |
-| leakage, ileak_pa | at most 2 pA at 70 C | 0.003 pA | ff_hot | extracted core | met |
-| power, p_mw | at most 1.6 mW at tt | 1.20 mW | tt | extracted core, sequencer as transistors | met |
-| chain, typical, err_pct | +/-10% at tt | -1.96% | tt | extracted core, sequencer co-simulated | met |
-| chain, err_pct | +/-10% at every corner | -2.68% | ff_hot | extracted core, sequencer co-simulated | met |
-| integrate, reset and post-amplifier margins | at least 45 degrees | 87.9, 73.1 and 58.1 degrees | ff_hot | schematic | met |
-| model agreement, model.err_pct | +/-2% at every corner | -0.13% | ss_cold | model against extracted core, other blocks schematic | met |
+| noise, irn_pa | at most 2.5 pA (stretch 1.5) | 1.01 pA | ff_hot, vcmd 0.7 V | extracted core, readout schematic | met, stretch met |
+| linearity, inl_pct | at most 1% | 0.18% | ff_hot, vcmd 0.7 V | extracted core, readout schematic | met |
+| clamp offset, vos_mv | mean -/+ 3 sigma within +/-8 mV | -2.20 mV | ss_cold, 40 samples | extracted core | met |
+| reset, err_mv | at most 1 mV | 0.015 mV | ss_cold | extracted core | met |
+| test readback, err_pct | +/-3%, corners and 40 samples | -0.17% | ss_cold, sample 35 | extracted core | met |
+| leakage, ileak_pa | at most 2 pA at 70 C | 0.002 pA | ff_hot | extracted core | met |
+| power, p_mw | at most 1.6 mW at tt | 1.45 mW | tt | extracted core, sequencer as transistors | met |
+| chain, typical, err_pct | +/-10% at tt | -1.64% | tt | extracted core, sequencer co-simulated | met |
+| chain, err_pct | +/-10% at every corner | -2.49% | ff_hot | extracted core, sequencer co-simulated | met |
+| integrate, reset and post-amplifier margins | at least 45 degrees | 89.7, 60.1 and 47.5 degrees | ff_hot, ss_cold, ff_hot | schematic | met |
+| model agreement, model.err_pct | +/-2% at every corner | -0.13% | tt | model against extracted core, readout schematic | met |
 | logic bench, logic.failures | 0 | 0 | | RTL and model in Icarus | met |
 | reset test, logic.unknown_outputs | 0 | 0 | | RTL and gate netlist in Icarus | met |
-| flow, violations and slack | 0, and at least 0 ns | 0; 0.654 ns slow, 0.161 ns fast | | stock OpenROAD flow, sky130hd | met |
+| flow, violations and slack | 0, and at least 0 ns | 0; 0.653 ns slow, 0.161 ns fast | | stock OpenROAD flow, sky130hd | met |
 | drawn core: DRC, LVS, test readback alone | zero errors, match, +/-3% | 0, match, +0.09% | tt, vcmd 0.7 V | extracted core | met |
+| readout alone, inl_pct | at most 1% | 0.012% | tt, vcmd 0.7 V | readout schematic (not drawn) | met on the schematic, open until drawn |
 
-The project's own rows hold the restore, the T-switch and the model. With
--8, 0 and +8 mV between vcmd and OTA1's reference, at both vcmd and after a
-vcmd step from 0.7 to 0.3 V made in the integrating phase or in the reset
-phase, the first valid reading of a +200 pA step is
--1.80 to -2.85% off, it comes in frame 3 after rst_n, and vint ends the
-restore at least 161 mV inside its range. The T-switch's gaps are 3.4 to
-8.5 ns and its middle node stays at 0.13 V or more. The model reads the
-+200 pA step -2.02 to -2.82% off at the three corners (row: within 10%).
-Beside the rows, the chain reads a pedestal of 0.3 to 1.7 mV and a
-zero-input current of 0.69 to 0.71 pA at vcmd 0.3 V, the integrator's own
-share of the step error (vint_err_pct) is -1.12 to -2.09%, of which 0.66% is
-the extracted parasitic across C_F, and the sampled noise estimate is 2.06
-to 2.85 pA.
+The project's own rows hold the reading that an ADC takes, the modes, the
+restore, the T-switch and the model. The noise that a CDS reading carries,
+irn_sampled_pa, is 2.13 to 2.48 pA against 2.5 pA, and the first valid
+reading of a +200 pA step lies -0.43 to -0.84% from its third reading
+against 1% (memory_pct). At G = 5 and 10 at 100 fF and G = 1 at 1 pF the
+linearity is 0.32% of each mode's full scale at worst and a full-scale step
+of either sign, read from a frame at the standing current, lies -1.16 to
+-2.37% off against 3%. With -8, 0 and +8 mV between vcmd and OTA1's
+reference, at both vcmd and after a vcmd step from 0.7 to 0.3 V made in the
+integrating phase or in the reset phase, the first valid reading of a
++200 pA step is -1.57 to -2.54% off, it comes in frame 3 after rst_n, and
+vint ends the restore at least 161 mV inside its range. The T-switch's gaps
+are 3.5 to 8.6 ns and its middle node stays at 0.14 V or more. The model
+reads the +200 pA step -1.73 to -2.48% off (row: within 10%). Beside the
+rows, the chain reads a pedestal of 2.3 to 5.3 mV and a zero-input current
+of 0.73 to 0.93 pA at vcmd 0.3 V, and the gain error of a settled reading
+(gain_err_pct) is -1.09 to -1.66%, mostly the follower's gain and the
+extracted parasitic across C_F, which the test capacitor calibrates.
 
-A whole run of `.ci/run` took 16 minutes on 8 cores on commit 77dd5fc and
-22 minutes on the same benches in a later run (doc/bench_times.rst).
-The open items, with their reasons, are listed in `signoff/pending`, which
-CI prints. The datasheet is `doc/datasheet.rst`.
+A whole run of `.ci/run` took 28 minutes 23 seconds on 8 cores on commit
+bd5b531 (doc/bench_times.rst). The open items, with their reasons, are
+listed in `signoff/pending`, which CI prints. The datasheet is
+`doc/datasheet.rst`.
 
 ## Set-up and use
 
