@@ -54,13 +54,17 @@ def parse_record(fields, path, line):
     return record
 
 
-def read_records(path, expected=None):
+def read_log(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except (OSError, UnicodeDecodeError) as error:
         reason = getattr(error, "strerror", None) or error
         raise RecordError(path, f"cannot read log: {reason}") from None
+
+
+def read_records(path, expected=None):
+    text = read_log(path)
 
     records = []
     first_line = {}

@@ -47,6 +47,11 @@ def log_linearity(path, c_f, gain, levels, full_scale=FULL_SCALE):
     return linearity(i_in, frame_currents(records, c_f, gain), full_scale)
 
 
+def print_result(result):
+    print(f"inl_pct = {result['inl_pct']:.4f}")
+    print(f"gain_err_pct = {result['gain_err_pct']:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m meas.linearity",
@@ -64,8 +69,7 @@ def main(argv=None):
         print(f"linearity: {error}", file=sys.stderr)
         return 1
 
-    print(f"inl_pct = {result['inl_pct']:.4f}")
-    print(f"gain_err_pct = {result['gain_err_pct']:.4f}")
+    print_result(result)
     return 0
 
 

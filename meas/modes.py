@@ -6,8 +6,8 @@ import math
 import os
 import sys
 
-from meas.cds import RecordError
-from meas.linearity import log_linearity
+from meas.cds import RecordError, read_log
+from meas.linearity import log_linearity, print_result
 
 # full scale of total input current by (cf_sel, gain)
 FULL_SCALE = {
@@ -47,12 +47,7 @@ def mode_from_environment(environ):
 
 
 def read_figure(path, name):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or error
-        raise RecordError(path, f"cannot read log: {reason}") from None
+    text = read_log(path)
 
     values = []
     for number, line in enumerate(text.splitlines(), start=1):
@@ -103,8 +98,7 @@ def main(argv=None):
         print(f"modes: {error}", file=sys.stderr)
         return 1
 
-    print(f"inl_pct = {result['inl_pct']:.4f}")
-    print(f"gain_err_pct = {result['gain_err_pct']:.4f}")
+    print_result(result)
     return 0
 
 

@@ -8,19 +8,14 @@ import sys
 
 import numpy as np
 
-from meas.cds import RecordError, frame_currents, read_records
-from meas.linearity import linearity
+from meas.cds import RecordError, frame_currents, read_log, read_records
+from meas.linearity import linearity, print_result
 
 MODES = {1: 300e-12, 5: 110e-12, 10: 55e-12}
 
 
 def read_mode(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        reason = getattr(error, "strerror", None) or error
-        raise RecordError(path, f"cannot read log: {reason}") from None
+    lines = read_log(path).splitlines()
 
     modes = [(number, line.split()) for number, line in enumerate(lines, start=1)
              if line.split()[:1] == ["mode"]]
@@ -75,8 +70,7 @@ def main(argv=None):
         print(f"readout: {error}", file=sys.stderr)
         return 1
 
-    print(f"inl_pct = {result['inl_pct']:.4f}")
-    print(f"gain_err_pct = {result['gain_err_pct']:.4f}")
+    print_result(result)
     return 0
 
 
