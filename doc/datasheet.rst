@@ -709,7 +709,7 @@ parameters, and their results are kept in the one-off runs record, sections
 7 and 8. ``make events`` replays blocking events of 250, 300 and 350 pA
 lasting 2, 10 and 50 ms at C_F = 1 pF and G = 10, the smallest full scale
 (550 pA) that holds the largest event with the 20 pA standing current. Every
-event is read within -0.69 to -2.08% with its dwell exact to the frame.
+event is read within -0.90 to +0.58% with its dwell exact to the frame.
 ``make linearity-full`` sweeps both C_F and G = 1, 5 and 10 to plus and
 minus full scale, and no setting reaches the ends of the swing. The model is
 linear inside its swing, so that sweep shows range and gain only, and the
@@ -718,12 +718,12 @@ transistors' nonlinearity is judged by the linearity row.
 .. figure:: plots/events.png
 
    The 350 pA blocking events at tt, every frame's CDS current (model,
-   ``make events`` on commit 77babbc).
+   ``make events`` on commit 423f6db).
 
 .. figure:: plots/linearity_full.png
 
    Reading less stimulus, in percent of full scale, for the six settings at
-   tt (model, ``make linearity-full`` on commit 77babbc).
+   tt (model, ``make linearity-full`` on commit 423f6db).
 
 9  Sequencer
 ============

@@ -57,14 +57,14 @@ wall-clock time of its run.
      - 11 benches at 2 crossings, 194 runs
      - 25
      - every row met; OTA, follower and loop-term targets missed
-   * - ``make events`` (commit 77babbc, model)
+   * - ``make events`` (commit 423f6db, model)
      - 3 model fits, 27 events in Icarus
      - 4
-     - every event read within -2.1% and its dwell to the frame
-   * - ``make linearity-full`` (commit 77babbc, model)
+     - every event read within -0.9% and its dwell to the frame
+   * - ``make linearity-full`` (commit 423f6db, model)
      - 18 sweeps of 11 levels in Icarus
      - 0.3
-     - no setting reaches the ends of the swing, gain errors -0.5 to -1.5%
+     - no setting reaches the ends of the swing, gain errors +0.1 to -1.7%
 
 2  Full scale of the modes without rows
 =======================================
@@ -678,7 +678,9 @@ shift the whole output range, down at fast_hot_low_supply and up at
 slow_cold_high_supply.
 
 The sampled noise figure of the noise bench fell by 1% with the change of
-section 4.1, and at the sign-off corners it is 2.06 to 2.85 pA.
+section 4.1, and at the sign-off corners it was then 2.06 to 2.85 pA. The
+bench now reads it as section 4.2 describes, and it is 2.13 to 2.48 pA on
+the present circuit (sign-off run of commit bd5b531).
 
 7  Blocking events on the model
 ===============================
@@ -699,9 +701,11 @@ model's noise is on with seed 1. Its figure at 1 pF is the noise bench's
 sampled figure scaled by the square root of the loop bandwidth, about 3.1
 times, because the noise bench gives it at 100 fF alone.
 
-The run was made on 2026-12-21 on commit 77babbc with ``scripts/model_records.py
-events``, and ``scripts/model_plots.py`` drew ``doc/plots/events.png`` from
-it. Each amplitude is the mean reading over the frames that lie wholly
+The run was made on 2026-12-21 on commit 423f6db, with V_i at 12 us and the
+fits of that circuit, with ``scripts/model_records.py events``, and
+``scripts/model_plots.py`` drew ``doc/plots/events.png`` from it. An earlier
+run on commit 77babbc, with V_i at 10 us, read every event -0.69 to -2.08%
+off. Each amplitude is the mean reading over the frames that lie wholly
 inside the event, less the mean of the baseline before it. The dwell counts
 the frames that read more than half the amplitude above the baseline. The
 noise is the standard deviation of one frame's reading in the baseline. A
@@ -720,23 +724,24 @@ three events of each amplitude and duration.
      - Baseline noise (pA rms)
    * - tt
      - 9
-     - -0.69 to -1.84%
+     - -0.56 to +0.56%
      - 2, 10 and 50 ms exactly
-     - 6.8 to 8.6
+     - 6.6 to 8.4
    * - ss_cold
      - 9
-     - -0.71 to -1.72%
+     - -0.90 to +0.16%
      - 2, 10 and 50 ms exactly
-     - 6.0 to 7.6
+     - 6.3 to 7.9
    * - ff_hot
      - 9
-     - -0.72 to -2.08%
+     - -0.62 to +0.58%
      - 2, 10 and 50 ms exactly
-     - 8.0 to 10.2
+     - 7.1 to 9.0
 
-The amplitude errors hold the model's gain at 1 pF (integ_gain_1p 0.9925 to
-0.9945 and the follower's 0.992) and the scatter that the noise leaves on a
-mean of 40 to 1000 frames.
+The amplitude errors hold the model's gain at 1 pF and G = 10 (integ_gain_1p
+0.993 to 0.995, the follower's 0.992 and the fitted post-amplifier gain of
+10.10 to 10.14, which is 1.0 to 1.4% high, datasheet section 8) and the
+scatter that the noise leaves on a mean of 40 to 1000 frames.
 
 .. figure:: plots/events.png
 
@@ -752,7 +757,7 @@ scale of the channel architecture, section 5.2: 300, 110 and 55 pA at 100 fF
 and 3000, 1100 and 550 pA at 1 pF. The standing current of 20 pA comes on top.
 Each level is held for two frames and the second is read, after the three
 restore frames. The model's noise is off, so the sweep shows the transfer
-alone. The run was made on 2026-12-21 on commit 77babbc with
+alone. The run was made on 2026-12-21 on commit 423f6db with
 ``scripts/model_records.py linearity``, and ``scripts/model_plots.py`` drew
 ``doc/plots/linearity_full.png``.
 
@@ -773,28 +778,28 @@ best-fit lines against the stimulus.
      - Largest deviation
      - Misses
    * - tt
-     - -0.59, -0.59, -0.51%
-     - -1.36, -1.36, -1.28%
+     - -1.24, -0.89, +0.10%
+     - -1.34, -1.00, -0.01%
      - under 0.001%
      - 0
    * - ss_cold
-     - -0.67, -0.68, -0.54%
-     - -1.36, -1.36, -1.22%
+     - -1.29, -1.13, -0.31%
+     - -1.37, -1.20, -0.38%
      - under 0.001%
      - 0
    * - ff_hot
-     - -0.82, -0.93, -0.80%
-     - -1.42, -1.53, -1.41%
+     - -1.65, -1.36, -0.28%
+     - -1.40, -1.11, -0.03%
      - under 0.001%
      - 0
 
-A held level reads about 1.6% higher than the +200 pA step of the chain and
-model rows (-2.0 to -2.8%). When Sin opens, the pad still holds the loop's
-lag of the level, and after Sin closes part of that charge reaches C_F after
-V_i. The step's frame starts with no such lag. A run of
-``model/record_tb.sv`` at tt on commit dceb7e3, with the +200 pA step held
-for five frames, read 195.6 pA in the step's frame and 198.8 pA in each
-frame after it.
+The gains at G = 5 and 10 carry the fitted post-amplifier gain, 0.3 to
+0.4% and 1.0 to 1.4% high. At G = 1 and 100 fF a held level reads 0.4 to
+0.8% higher than the model's first reading of the +200 pA step (-1.73 to
+-2.48%), where with V_i at 10 us the difference was about 1.6%. When Sin
+opens, the pad still holds the loop's lag of the level, and after Sin
+closes part of that charge reaches C_F after V_i, while the step's frame
+starts with no such lag.
 
 .. figure:: plots/linearity_full.png
 
