@@ -115,6 +115,7 @@ targets whose results are recorded in `doc/one_off_runs.rst` and
 `doc/bench_times.rst`: `make chain-gates` (the chain with the sequencer as
 transistors), `make fullscale` (the mode bench on the three modes that no
 row holds), `make noise-modes` (the noise bench at all six modes),
+`make noise-budget` (the datasheet's noise budget table),
 `make bath-vssa`, `make transient-noise`, `make crossings`, and on the model
 `make events` and `make linearity-full` (which first fit the model at the
 three corners with `make model-fits` unless `build/model` holds those
