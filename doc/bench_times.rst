@@ -95,11 +95,12 @@ parallel over the machine's cores.
 The channel's spec check took 1494 s and its planted faults 128 s. The
 drawn core's own configuration adds 19 s of testcap runs and about 45 s of
 DRC, LVS and extraction, and the readout's 72 s of readout runs. The whole
-of ``.ci/run`` took 28 minutes 23 seconds on 8 cores, while four one-off
-simulations shared the machine for its first minutes. A later clean-clone
+of ``.ci/run`` took 28 minutes 23 seconds on 8 cores. A later clean-clone
 run on commit 5c70aa5, which changed only documents, comments and the
-measurement scripts' shared helpers, took 20 minutes 35 seconds with every
-figure the same. The benches hold
+measurement scripts' shared helpers, took 20 minutes 35 seconds on the same
+machine with every figure the same. The cause of the difference was not
+looked into, so the longer time stands as the one to plan for. The benches
+hold
 about 190 CPU-minutes, counting the model bench's three simulations and the
 flow's two threads, so a 2-core machine needs about an hour and a half.
 The restore bench holds 78 of them, and the mode bench, new in this run,

@@ -79,9 +79,8 @@ of 0.73 to 0.93 pA at vcmd 0.3 V, and the gain error of a settled reading
 extracted parasitic across C_F, which the test capacitor calibrates.
 
 A whole run of `.ci/run` took 28 minutes 23 seconds on 8 cores on commit
-bd5b531, with other simulations sharing the machine, and 20 minutes 35
-seconds on commit 5c70aa5, whose figures are the same to the last digit
-(doc/bench_times.rst). The open items, with their reasons, are
+bd5b531 and 20 minutes 35 seconds on commit 5c70aa5, whose figures are the
+same to the last digit (doc/bench_times.rst). The open items, with their reasons, are
 listed in `signoff/pending`, which CI prints. The datasheet is
 `doc/datasheet.rst`.
 
