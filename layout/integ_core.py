@@ -355,7 +355,7 @@ def mim_unit(core, name, side, bottom_cuts=True, tied=False):
 
 
 # ---------------------------------------------------------------- compensation capacitor
-# 3 x 3 units of 25.67 um. Each row shares one metal 3 bottom plate, joined
+# 3 x 3 units of 24.67 um. Each row shares one metal 3 bottom plate, joined
 # to the others by a vint link at the right. The lower two rows reach their
 # top plates from the gap between them, the top row from above, so a zc bar
 # runs beside vint metal 3 only where it must.
