@@ -21,6 +21,11 @@ of samp_i and samp_f, and each frame gives
 
 A positive current flows into the pad. Full scale is +/-300 pA at
 C_F = 100 fF and G = 1, and each of the six modes has its own (section 5.2).
+C_F is the MIM capacitance on the chip, 86.6 to 114.5 fF for the 100 fF
+setting over the corners (section 8), so a reading taken with the nominal
+value is scaled by their ratio, 0.87 to 1.15. C_test is a MIM unit and
+tracks C_F, so the test readback calibrates the follower's gain and the
+parasitic across C_F, but not that spread.
 The post amplifier, low-pass, follower and bias form one cell, the readout,
 beside the drawn integrator core. A 100 fF test capacitor on X injects
 C_test dV/dt when a tester ramps its far plate (tramp) during test mode.
@@ -243,7 +248,7 @@ sign-off run of commit 40c062c, ``.ci/run`` in a clean clone on
 core and the readout. The integrator core is simulated as extracted from
 its layout (capacitance only), from Magic's netlist with the parallel
 fingers of each transistor merged. In the channel's rows the readout is
-simulated from its schematic with junction areas and estimated wire
+simulated from its schematic with junction areas and without wire
 loads, and the loop margins from the schematic; the readout's own row
 runs on the extracted readout. The column From names what each row simulates.
 
@@ -252,7 +257,9 @@ runs on the extracted readout. The column From names what each row simulates.
 The chain bench prints further figures beside its rows, from the same run.
 The third reading of the step stands for the settled reading, so the memory
 of the frame before (memory_pct) is held apart from the gain error
-(gain_err_pct), which the test-capacitor calibration removes.
+(gain_err_pct), taken with C_F at its value at the corner, which the
+test-capacitor calibration removes. It does not remove the spread of C_F
+itself (section 1).
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +279,8 @@ of the frame before (memory_pct) is held apart from the gain error
      - 0.63, 0.14 and 1.9 mV
      - vint step when S1 opens in the first valid frame, vcmd 0.3 V
    * - ioffset_pa
-     - 0.92, 1.04 and 1.16 pA
+     - 0.92, 1.04 and 1.16 pA with the readout's schematic, -3.5 to -5.2 pA
+       with both drawn blocks extracted (design notes, section 9.4)
      - zero-input CDS current less the electrode's standing current
    * - vint_err_pct
      - -0.96, -0.80 and -1.71%
@@ -1093,11 +1101,12 @@ and all four configurations end SIGNOFF PASS. The readout is drawn and
 meets its own row extracted, but the channel's and the crossings' rows
 still simulate it from its schematic. With both drawn blocks extracted the
 model's agreement read -2.50% at ff_hot against 2% and the noise of a
-reading 2.548 pA against 2.5 pA, because vmid, on the track beside x2,
-takes a kick at each release of the post amplifier's reset and recovers
-over some 10 us through its divider (design notes, section 9.4). On the
-drawn readout OTA2's reset loop at G = 10 and ff_hot also decays a little
-less far over a period than on the schematic, and the channel's and the
+reading 2.548 pA against 2.5 pA, and the zero-input current read -3.5
+to -5.2 pA, because vmid, on the track beside x2, takes a kick at each
+release of the post amplifier's reset and recovers over some 10 us
+through its divider (design notes, section 9.4). On the drawn readout
+OTA2's reset loop at G = 10 and ff_hot also decays a little less far
+over a period than on the schematic, and the channel's and the
 crossings' configurations cannot carry the drawn blocks' areas as goals,
 because signoff measures no area in a configuration of kind models. The
 window comparators, the flag and the restore on over-range are not built

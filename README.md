@@ -37,7 +37,7 @@ extracted in every row that contains it, from Magic's netlist with the
 parallel fingers of each transistor merged. The readout (post amplifier,
 low-pass, follower and bias) is drawn and passes its own configuration
 extracted, but the channel's rows still simulate it from its schematic
-with junction areas and estimated wire loads, because with both blocks
+with junction areas and without wire loads, because with both blocks
 drawn two of them miss (`signoff/pending`, row readout_in_channel). Each figure is the worst of
 the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and
 ff_hot (1.98 V, 70 C, res and cap low). The datasheet gives every row at
@@ -52,8 +52,8 @@ each corner.
 | test readback, err_pct | +/-3%, corners and 40 samples | +0.16% | ss_cold, sample 8 | extracted core | met |
 | leakage, ileak_pa | at most 2 pA at 70 C | 0.002 pA | ff_hot | extracted core | met |
 | power, p_mw | at most 1.6 mW at tt | 1.46 mW | tt | extracted core, sequencer as transistors | met |
-| chain, typical, err_pct | +/-10% at tt | -1.64% | tt | extracted core, sequencer co-simulated | met |
-| chain, err_pct | +/-10% at every corner | -2.46% | ff_hot | extracted core, sequencer co-simulated | met |
+| chain, typical, err_pct | +/-10% at tt, with C_F at its value at the corner | -1.64% | tt | extracted core, sequencer co-simulated | met |
+| chain, err_pct | +/-10% at every corner, with C_F at its value at the corner | -2.46% | ff_hot | extracted core, sequencer co-simulated | met |
 | integrate, reset and post-amplifier margins | at least 45 degrees | 89.4, 63.7 and 57.7 degrees | ff_hot, ss_cold, ff_hot | schematic, one operating point | met |
 | model agreement, model.err_pct | +/-2% at every corner | -0.24% | ss_cold | model against extracted core, readout schematic | met |
 | logic bench, logic.failures | 0 | 0 | | RTL and model in Icarus | met |
@@ -79,9 +79,11 @@ more. OTA1's input pair keeps 0.27 V or more beyond its saturation edge at
 0.3 V input (ota deck, schematic). The model reads the +200 pA step -1.68
 to -2.28% off (row: within 10%). Beside the rows, the chain reads a
 pedestal of 0.14 to 1.9 mV and a zero-input current of 0.92 to 1.16 pA at
-vcmd 0.3 V, and the gain error of a settled reading (gain_err_pct) is -1.12
+vcmd 0.3 V with the readout's schematic and -3.5 to -5.2 pA with both
+blocks drawn, and the gain error of a settled reading (gain_err_pct) is -1.12
 to -1.72%, mostly the follower's gain and the extracted parasitic across
-C_F, which the test capacitor calibrates.
+C_F, which the test capacitor calibrates, but not the MIM spread of C_F
+itself (datasheet, section 1).
 
 At the crossings of the ranges, fast transistors at 1.62 V and 70 C with
 the passives high, and slow ones at 1.98 V and 0 C with the passives low,
