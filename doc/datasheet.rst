@@ -280,7 +280,8 @@ itself (section 1).
      - vint step when S1 opens in the first valid frame, vcmd 0.3 V
    * - ioffset_pa
      - 0.92, 1.04 and 1.16 pA with the readout's schematic, -3.5 to -5.2 pA
-       with both drawn blocks extracted (design notes, section 9.4)
+       with both drawn blocks extracted (clean-clone run of commit
+       d7a7862, design notes, section 9.4)
      - zero-input CDS current less the electrode's standing current
    * - vint_err_pct
      - -0.96, -0.80 and -1.71%

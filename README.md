@@ -80,7 +80,7 @@ more. OTA1's input pair keeps 0.27 V or more beyond its saturation edge at
 to -2.28% off (row: within 10%). Beside the rows, the chain reads a
 pedestal of 0.14 to 1.9 mV and a zero-input current of 0.92 to 1.16 pA at
 vcmd 0.3 V with the readout's schematic and -3.5 to -5.2 pA with both
-blocks drawn, and the gain error of a settled reading (gain_err_pct) is -1.12
+blocks drawn (clean-clone run of commit d7a7862), and the gain error of a settled reading (gain_err_pct) is -1.12
 to -1.72%, mostly the follower's gain and the extracted parasitic across
 C_F, which the test capacitor calibrates, but not the MIM spread of C_F
 itself (datasheet, section 1).
